@@ -1,0 +1,55 @@
+# selsar build, benches and tests
+SHELL := /bin/bash
+CONFIG := signoff/selsar.toml
+CORNER ?= tt
+NGSPICE_SCRIPTS := $(dir $(realpath $(shell command -v ngspice)))../share/ngspice/scripts
+BENCHES := convert dc8 midscale power comp_noise comp_headroom dac_settle droop ladder soa track
+
+.PHONY: all cosim logic sim test signoff clean $(BENCHES)
+
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+all: cosim logic
+
+# controller compiled for d_cosim
+cosim: build/cosim/sar_cosim.so
+
+build/cosim/sar_cosim.so: rtl/sar_logic.sv rtl/sar_cosim.v
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -b $(NGSPICE_SCRIPTS)/vlnggen $(CURDIR)/rtl/sar_logic.sv $(CURDIR)/rtl/sar_cosim.v > vlnggen.log 2>&1
+	test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
+
+# controller as kit gates, for the power bench
+logic: build/logic/sar_logic_gates.spice
+
+build/logic/sar_logic.json: rtl/sar_logic.sv
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -p "read_slang $<; synth -top sar_logic -flatten; \
+	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; \
+	  stat -liberty $(LIBERTY); write_json $@"
+
+build/logic/sar_logic_gates.spice: build/logic/sar_logic.json scripts/gates_to_spice.py
+	python3 scripts/gates_to_spice.py $< --library $(STDCELL)/spice/sg13g2_stdcell.spice -o $@
+
+spice/cdac_array.spice: scripts/gen_cdac_array.py
+	python3 $<
+
+# one conversion run at typical, printing inputs and codes
+sim: cosim
+	signoff sim $(CONFIG) convert --corner tt
+	@cat build/signoff/selsar.sim.convert/spec/convert/tt/run.log | grep '^vin ' || true
+
+# one bench at one corner: make droop CORNER=ff_hot
+$(BENCHES): cosim logic
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+test: cosim logic
+	python3 -m pytest -q tests
+
+signoff: cosim logic
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Codes from the convert deck's waveforms: conversion cycles and code error."""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+VIN_LOW = 0.2
+LSB = 0.5 / 1024
+COLUMNS = ["v(vin_src)", "v(clk)", "v(done)"] + [f"v(d{bit})" for bit in range(9, -1, -1)] + [
+    "v(xdut.xcore.sample)"
+]
+
+
+class WaveformError(Exception):
+    pass
+
+
+def read_waveforms(path):
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise WaveformError(f"cannot read {path}: {error}") from error
+    missing = [name for name in ["time"] + COLUMNS if name not in header]
+    if missing:
+        raise WaveformError(f"{path} lacks columns {', '.join(missing)}")
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise WaveformError(f"{path} holds no usable rows")
+    return {name: data[:, header.index(name)] for name in ["time"] + COLUMNS}
+
+
+def rising_edges(time, signal, threshold):
+    high = signal > threshold
+    index = np.nonzero(~high[:-1] & high[1:])[0]
+    # linear interpolation between the two samples around the crossing
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def falling_edges(time, signal, threshold):
+    return rising_edges(time, -signal, -threshold)
+
+
+def ideal_code(vin):
+    return int(np.clip(np.floor((vin - VIN_LOW) / LSB), 0, 1023))
+
+
+def decode(waves, vdd):
+    """Return the clock period and one (vin, code, ideal) row per DONE pulse."""
+    time = waves["time"]
+    half = vdd / 2
+    clock = rising_edges(time, waves["v(clk)"], half)
+    if len(clock) < 3:
+        raise WaveformError("no running clock")
+    period = float((clock[-1] - clock[0]) / (len(clock) - 1))
+    done = rising_edges(time, waves["v(done)"], half)
+    samples = falling_edges(time, waves["v(xdut.xcore.sample)"], half)
+    rows = []
+    for edge in done:
+        # D is read in the middle of the DONE cycle
+        at = edge + period / 2
+        bits = [np.interp(at, time, waves[f"v(d{bit})"]) > half for bit in range(9, -1, -1)]
+        code = int("".join("1" if bit else "0" for bit in bits), 2)
+        earlier = samples[samples < edge]
+        if len(earlier) == 0:
+            raise WaveformError(f"DONE at {edge:.4g} s has no sampling instant before it")
+        vin = float(np.interp(earlier[-1], time, waves["v(vin_src)"]))
+        rows.append((vin, code, ideal_code(vin)))
+    return period, done, rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--conversions", type=int, required=True)
+    parser.add_argument("--data", default=None)
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = args.data or os.path.join(folder, "convert.dat")
+    try:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        waves = read_waveforms(path)
+        period, done, rows = decode(waves, vdd)
+    except (WaveformError, ValueError) as error:
+        print(f"convert_post: {error}", file=sys.stderr)
+        return 1
+    if len(rows) != args.conversions:
+        print(f"convert_post: {len(rows)} DONE pulses, {args.conversions} expected", file=sys.stderr)
+        return 1
+    for vin, code, ideal in rows:
+        print(f"vin {vin:.6f} V: code {code}, ideal {ideal}, error {code - ideal:+d}")
+    for gap in np.diff(done):
+        print(f"done_cycles = {gap / period:.3f}")
+    worst = max(abs(code - ideal) for _, code, ideal in rows)
+    print(f"code_error_lsb = {worst}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""dc8: trim at typical, then eight DC conversions at the corner and their endpoint line."""
+import os
+import sys
+from pathlib import Path
+
+import selsar_run as sr
+
+# mid-code inputs spread over both halves, ends included
+CODES = [4, 150, 300, 505, 518, 700, 870, 1019]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    sr.write_spiceinit(folder)
+    try:
+        typical = sr.typical_header(header)
+        ideal, parts = sr.midscale_trim(folder, typical, netlist)
+        trim = int(min(31, max(0, round(ideal))))
+        print(f"typical midscale error {parts['error_v'] / sr.LSB:+.3f} LSB, ideal trim {ideal:.2f}, used {trim}")
+
+        values = [0.2 + (code + 0.5) * sr.LSB for code in CODES]
+        deck = sr.converter_deck("dc8: eight DC conversions", header, netlist, values, trim)
+        sr.run_deck(folder, "dc8", deck, minutes=25)
+        rows = sr.codes(folder, len(values), vdd)
+        for vin, code, ideal_code in rows:
+            print(f"vin {vin:.6f} V: code {code}, ideal {ideal_code}")
+        endpoint = sr.endpoint_error([row[0] for row in rows], [row[1] for row in rows])
+    except (sr.RunError, sr.convert_post.WaveformError, KeyError) as error:
+        print(f"dc8: {error}", file=sys.stderr)
+        return 1
+    print(f"trim_code = {trim}")
+    print(f"endpoint_lsb = {endpoint:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,46 @@
+Design failures
+===============
+
+Each entry is a failure met while the first circuit was built, with its cause and the fix
+that went in. Figures come from schematic runs of the named bench.
+
+NMOS bias mirror ran 37% high
+  A 4/2 um mirror pair at 1 uA sat in weak inversion at 0.24 V, and the 0.58 V difference
+  between the diode and the mirror drain showed up through DIBL (1.37 uA out). The pair is
+  now 0.5/10 um in strong inversion, which leaves a 2% error (comp_headroom deck).
+
+Reference selector too resistive at 0.45 V
+  A 2u/4u transmission gate measured 6.8 kohm at ss_cold, because both devices sit near
+  threshold at mid rail on a 1.08 V supply. The VREF side is now a 3/0.3 um NMOS, whose
+  longer channel has the lower threshold in this kit, for 1.7 kohm.
+
+Preamplifier gain lost to the input pair
+  A 0.13 um input pair had about 140 kohm of output resistance in parallel with the rppd
+  load and cost a quarter of the gain. The pair is now at L = 0.5 um.
+
+Comparator noise above the row at 10 uA
+  A 16/0.5 um pair on a 10 uA tail gave 131 uV at tt and 85 C (comp_noise deck). The PMOS
+  slope factor in this kit is about 1.56 and the pair's 1/f corner sits in the MHz range.
+  The pair is now 48/0.5 um on a 15 uA tail, for 109 uV at ff_hot. The larger pair raised
+  the reference-input capacitance, see the tap kick below.
+
+Bottom-plate switch to VREF
+  A PMOS or transmission gate passing 0.45 V carries almost nothing at ss_cold, and a
+  0.13 um NMOS needs 17 kohm um. The VREF switch is an NMOS alone at L = 0.3 um
+  (5.8 kohm um), again because the threshold falls with length.
+
+Trim segment too long
+  Segments of 2 x 2.2 um (318 ohm) gave a 0.526 LSB step and a 16.29 LSB span at tt. They
+  are now 2.18 um long, for 0.522 LSB and 16.16 LSB (ladder deck).
+
+Tap decoupling short at cap bcs
+  Four 80 um MIMs gave 38.4 pF typical but 34.6 pF at cap bcs, under the 36 pF needed.
+  They are now 84 um square, 42.4 pF typical and 38.2 pF at bcs.
+
+Trim code taken from bit 8's step
+  The first trim search took the unit weight from bit 8's trial step in a lower-half
+  conversion. The reference switch moves at the same edge and couples about 0.65 mV into
+  the top plate through the preamplifier, so 512 w came out 1.3 mV high and the trim code
+  about 4 codes low (dc8 at tt: code 508 for an ideal 505). The midscale error is now read
+  from the residue at the last decision, which carries that kick like every other
+  lower-half decision.

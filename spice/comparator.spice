@@ -1,0 +1,53 @@
+* comparator: weak-inversion preamp, PMOS StrongARM, SR latch
+
+.subckt comparator top ref clk comp vbp vdd vss
+
+* preamp tail and input pair
+* The tail runs at 15 uA rather than 10 uA. The pair's weak-inversion slope factor
+* is about 1.6 in this kit, and at 10 uA comp_noise gave 117 uV at ff_hot, 85 C.
+XMT tail vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 m=15    ; 15 bias units; wide so 100 mV VDS keeps it saturated
+XM1 pout top tail tail sg13_lv_pmos w=48u l=0.5u ng=6    ; body on the tail node; width for gm/Id and tail headroom, length for 1/f
+XM2 nout ref tail tail sg13_lv_pmos w=48u l=0.5u ng=6
+
+* loads and pole
+* Gain is set by the output common mode over n Vt, and the pair runs out of VSD
+* in the 0.2 V mode at ff_hot above about 0.35 V, so the loads stay near 47 kohm.
+XR1 pout vss vss rppd w=1u l=29u b=5                     ; 47 kohm, output common mode 0.35 V
+XR2 nout vss vss rppd w=1u l=29u b=5
+XC1 pout vss cap_cmim w=15u l=15u                        ; 340 fF, pole 9.3 MHz at tt with the latch input
+XC2 nout vss cap_cmim w=15u l=15u
+
+* StrongARM, resets low while clk is high
+XML0 stail clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; decides in about 1.1 ns at ss_cold
+XML1 x1 pout stail vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; PMOS input for the preamp's 0.35 V output
+XML2 x2 nout stail vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XML3 o1 o2 x1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XML4 o2 o1 x2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XML5 o1 o2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XML6 o2 o1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMR1 x1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; reset switches, small to spare the clock
+XMR2 x2 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMR3 o1 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMR4 o2 clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* output inverters, equal loads on o1 and o2
+XMI1N s_n o1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMI1P s_n o1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMI2N r_n o2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMI2P r_n o2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* NAND SR latch, holds through the reset
+XMA1N q s_n na1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMA2N na1 qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMA1P q s_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMA2P q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMB1N qb r_n nb1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMB2N nb1 q vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMB1P qb r_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMB2P qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* output driver
+XMON comp qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMOP comp qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+.ends comparator

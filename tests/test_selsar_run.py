@@ -1,0 +1,90 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import selsar_run as sr  # noqa: E402
+
+HEADER = """* ss_cold
+.lib /kit/cornerMOSlv.lib mos_ss_mismatch
+.lib /kit/cornerMOShv.lib mos_ss_mismatch
+.lib /kit/cornerRES.lib res_wcs_mismatch
+.lib /kit/cornerCAP.lib cap_wcs
+.lib /kit/cornerHBT.lib hbt_wcs
+.lib /kit/cornerDIO.lib dio_ss
+.option seed=7
+.temp -40
+.param vdd=1.08
+.param vref=0.45
+"""
+
+
+def test_typical_header_moves_every_corner_line():
+    text = sr.typical_header(HEADER)
+    assert "mos_tt_mismatch" in text and "mos_ss" not in text
+    assert "res_typ_mismatch" in text and "cap_typ" in text and "hbt_typ" in text and "dio_tt" in text
+    assert ".temp 27" in text and ".param vdd=1.2" in text
+    assert ".option seed=7" in text and ".param vref=0.45" in text
+
+
+def test_typical_header_refuses_a_garbled_header():
+    with pytest.raises(sr.RunError):
+        sr.typical_header(HEADER.replace(".temp -40\n", ""))
+    with pytest.raises(sr.RunError):
+        sr.typical_header("* nothing here\n")
+
+
+def test_endpoint_line_known_bow():
+    lsb = sr.LSB
+    values = [0.2 + (code + 0.5) * lsb for code in (0, 256, 512, 768, 1023)]
+    straight = [0, 256, 512, 768, 1023]
+    assert sr.endpoint_error(values, straight) == pytest.approx(0, abs=0.01)
+    bowed = [0, 258, 515, 770, 1023]
+    assert sr.endpoint_error(values, bowed) == pytest.approx(3, abs=0.01)
+    dipped = [0, 254, 509, 766, 1023]
+    assert sr.endpoint_error(values, dipped) == pytest.approx(3, abs=0.01)
+
+
+def test_endpoint_line_ignores_gain_and_offset():
+    values = [0.2 + code * sr.LSB for code in (10, 300, 600, 900)]
+    scaled = [20 + 2 * code for code in (10, 300, 600, 900)]
+    assert sr.endpoint_error(values, scaled) == pytest.approx(0, abs=1e-9)
+
+
+def test_endpoint_line_worst_in_either_order():
+    values = [0.2 + code * sr.LSB for code in (0, 100, 200, 300)]
+    assert sr.endpoint_error(values, [0, 102, 199, 300]) == pytest.approx(2, abs=1e-9)
+    assert sr.endpoint_error(values, [0, 99, 202, 300]) == pytest.approx(2, abs=1e-9)
+    assert sr.endpoint_error(values[::-1], [300, 202, 99, 0]) == pytest.approx(2, abs=1e-9)
+
+
+def test_endpoint_line_refuses_bad_input():
+    with pytest.raises(sr.RunError):
+        sr.endpoint_error([0.3, 0.4], [200, 400])
+    with pytest.raises(sr.RunError):
+        sr.endpoint_error([0.3, 0.4, 0.5], [200, 400])
+    with pytest.raises(sr.RunError):
+        sr.endpoint_error([0.3, 0.4, 0.5], [300, 300, 300])
+
+
+def test_trim_sources_bits():
+    text = sr.trim_sources(22)
+    assert "vtrim4 trim4 0 {vdd}" in text and "vtrim0 trim0 0 0" in text
+    assert "vtrim1 trim1 0 {vdd}" in text and "vtrim3 trim3 0 0" in text
+    with pytest.raises(sr.RunError):
+        sr.trim_sources(32)
+
+
+def test_input_source_moves_after_each_sampling_instant():
+    text = sr.input_source([0.3, 0.6])
+    move = sr.edge(4) + 20e-9
+    assert f"{move:.6e} 0.3000000 {move + 10e-9:.6e} 0.6000000" in text
+    assert sr.edge(4) == pytest.approx(5 * sr.PERIOD)
+
+
+def test_measured_reads_a_value_and_fails_without_one():
+    log = "top_held            =  4.493e-01\n"
+    assert sr.measured(log, "top_held") == pytest.approx(0.4493)
+    with pytest.raises(sr.RunError):
+        sr.measured(log, "tap")
