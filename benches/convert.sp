@@ -2,10 +2,8 @@ selsar convert: whole converter from power-up at one corner
 * Supplies rise from zero with START low, the tap wakes up, then nine
 * conversions run back to back. The input changes just after each sampling
 * instant, so every conversion also tracks a step from the previous input.
-
-* Whole-converter runs relax reltol to 1e-3: 1.6 times faster, and the midscale
-* run's top plate moved by under 10 uV against 1e-4.
-.options reltol=1e-3
+* The clock starts two cycles before START, as the hub enables it, so the tap
+* wakes with the clock stopped.
 
 .include spice/selsar_cosim.spice
 .include spice/selsar_core.spice
@@ -13,9 +11,9 @@ selsar convert: whole converter from power-up at one corner
 
 * timing
 .param tcyc=357.142857n
-.param tclk0=2u
-.param nwake=100
-.param edge0={tclk0 + (nwake + 1)*tcyc}
+.param twake=38u
+.param tclk0={twake - 2*tcyc}
+.param edge0={twake + tcyc}
 .param lsb={0.5/1024}
 * Trim code of the nominal die at typical
 .param trim=16
@@ -57,12 +55,12 @@ rclk clk_src clk 100
 vstart start_src 0 pwl(0 0 {edge0 - tcyc/2} 0 {edge0 - tcyc/2 + 1n} {vdd})
 rstart start_src start 100
 
-* static trim pins
-vtrim4 trim4 0 {vdd*(floor(trim/16) - 2*floor(trim/32))}
-vtrim3 trim3 0 {vdd*(floor(trim/8) - 2*floor(trim/16))}
-vtrim2 trim2 0 {vdd*(floor(trim/4) - 2*floor(trim/8))}
-vtrim1 trim1 0 {vdd*(floor(trim/2) - 2*floor(trim/4))}
-vtrim0 trim0 0 {vdd*(trim - 2*floor(trim/2))}
+* static trim pins, rising with the supply
+vtrim4 trim4 0 pwl(0 0 1u {vdd*(floor(trim/16) - 2*floor(trim/32))})
+vtrim3 trim3 0 pwl(0 0 1u {vdd*(floor(trim/8) - 2*floor(trim/16))})
+vtrim2 trim2 0 pwl(0 0 1u {vdd*(floor(trim/4) - 2*floor(trim/8))})
+vtrim1 trim1 0 pwl(0 0 1u {vdd*(floor(trim/2) - 2*floor(trim/4))})
+vtrim0 trim0 0 pwl(0 0 1u {vdd*(trim - 2*floor(trim/2))})
 
 xdut vin vref ibias clk start trim4 trim3 trim2 trim1 trim0
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 selsar
@@ -80,8 +78,8 @@ xl1 l1 d1 vdd 0 sg13g2_buf_1
 xl0 l0 d0 vdd 0 sg13g2_buf_1
 xldone ldone done vdd 0 sg13g2_buf_1
 
-* the run length is fixed by tstop above
-.tran 2n {tstop}
+* from zero: no operating point, every node starts at 0 V
+.tran 5n {tstop} 0 50n uic
 
 .control
 save v(vin_src) v(clk) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

@@ -50,7 +50,7 @@ def ideal_code(vin):
 
 
 def decode(waves, vdd):
-    """Return the clock period and one (vin, code, ideal) row per DONE pulse."""
+    """Return the clock period, the DONE edges and a (vin, code, ideal) row per DONE pulse."""
     time = waves["time"]
     half = vdd / 2
     clock = rising_edges(time, waves["v(clk)"], half)
@@ -92,8 +92,9 @@ def main(argv=None):
         return 1
     for vin, code, ideal in rows:
         print(f"vin {vin:.6f} V: code {code}, ideal {ideal}, error {code - ideal:+d}")
+    # whole cycles: each DONE edge trails its clock edge by about the same delay
     for gap in np.diff(done):
-        print(f"done_cycles = {gap / period:.3f}")
+        print(f"done_cycles = {round(gap / period)}")
     worst = max(abs(code - ideal) for _, code, ideal in rows)
     print(f"code_error_lsb = {worst}")
     return 0

@@ -44,7 +44,10 @@ Xleak2 leak_in2 leak_top2 hold vdd vss bootstrap
 .control
 set num_threads=1
 save top i(vleaktop1) i(vleaktop2)
-tran 0.5n $&tstop
+* Each kit cap_cmim has a 55 mohm series resistor, and with 914 of them on the floating top plate
+* the linear solve leaves a false drift of up to about 0.15 LSB that moves with the time step and
+* the solver. Hand runs at tt with ideal unit capacitors read under 0.002 LSB in both cases.
+tran 0.2n $&tstop
 
 meas tran start1 find v(top) at=$&ref1
 meas tran stop1 find v(top) at=$&end1
@@ -61,6 +64,8 @@ echo "droop_lsb = $&droop"
 let leak1 = abs(i(vleaktop1)[length(time) - 1]) * 1e9
 let leak2 = abs(i(vleaktop2)[length(time) - 1]) * 1e9
 let leak = (leak1 + leak2 + abs(leak1 - leak2)) / 2
+echo "off_leak_case1_na = $&leak1"
+echo "off_leak_case2_na = $&leak2"
 echo "off_leak_na = $&leak"
 .endc
 .end

@@ -14,7 +14,9 @@ CONVERSIONS = 3
 POWER = """\
 * power: three conversions, power averaged over the last two
 {header}
-.options reltol=1e-3
+* With the default gmin and abstol the gate-level run stopped on a clock edge
+* ('timestep too small' in the isolated well's diode).
+.options gmin=1e-15 abstol=1e-14
 .include {netlist}
 .include {kit_cells}
 .include {root}/spice/selsar_core.spice

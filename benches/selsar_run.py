@@ -92,9 +92,6 @@ def trim_sources(code, supply="{vdd}"):
 CONVERTER = """\
 * {title}
 {header}
-* Whole-converter runs relax reltol to 1e-3: 1.6 times faster, and the midscale
-* run's top plate moved by under 10 uV against 1e-4.
-.options reltol=1e-3
 .include {netlist}
 .include {root}/spice/selsar_core.spice
 {logic}
@@ -183,13 +180,14 @@ def codes(folder, conversions, vdd):
 def midscale_trim(folder, header, netlist, trim=16):
     """Ideal fractional trim code from one measured midscale error.
 
-    One lower-half conversion at VREF - 0.5 LSB is read at its last decision, when
+    One lower-half conversion just below VREF is read at its last decision, when
     the kept bits and bit 0's trial are grounded (N units). The lower half's top
     transition then lies at T = VIN - (TOP - TAP - os_lower) + (511 - N) w, and the
     upper half starts at VREF + os_upper, so the midscale error is
     VREF + os_upper - T - w. TOP and TAP carry every kick of the reference switch.
     """
-    vin = VREF - 0.5 * LSB
+    # 6.5 LSB below VREF keeps a die with a few mV of comparator offset in the lower half
+    vin = VREF - 6.5 * LSB
     last = edge(14) - PERIOD / 2 - 5e-9
     measures = "\n".join([
         f"meas tran top_last find v(xdut.xcore.top) at={last:.6e}",

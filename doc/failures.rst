@@ -44,3 +44,41 @@ Trim code taken from bit 8's step
   about 4 codes low (dc8 at tt: code 508 for an ideal 505). The midscale error is now read
   from the residue at the last decision, which carries that kick like every other
   lower-half decision.
+
+Bootstrap delay inverter overshoot
+  The plate-reset delay inverter had long channels and no load, so fast kit-cell edges
+  coupled through it and drove its output to 1.57 V and -0.29 V. The soa deck read 1.609 V
+  at ff_hot. The inverter is now minimum length with a 14 fF cap_cmim on its middle node,
+  and soa reads 1.44 V.
+
+Operating point with the whole array on a floating top plate
+  With the sampling switch open the top plate has no DC path, and gmin and source stepping
+  failed with the 914 unit capacitors. The block decks pin the top plate with ``.ic``. The
+  whole-converter decks start with START low and converge, and the convert deck starts from
+  zero with ``uic``, because its supplies rise from 0 V anyway.
+
+False droop from the MIM units' series resistance
+  Each kit cap_cmim carries a 55 mohm series resistor. With 914 of them on the floating top
+  plate the linear solve leaves a drift that changes with the time step and the solver: at
+  tt, case 2 of the droop deck read 0.146 LSB with the default solver and 0.047 LSB with KLU
+  for 0.26 pA of leakage, and under 0.002 LSB with ideal unit capacitors. The deck runs at
+  a 0.2 ns step, and its figure is a bound rather than a leakage measurement at tt and
+  ss_cold. At ff_hot the off leakage (0.25 nA) alone gives 0.11 LSB over 11 cycles.
+
+Reference-input charge moves the tap (open)
+  When REFSEL moves the preamplifier's reference input from VREF to the tap, the 48 um input
+  device's gate charge is taken from the tap. The midscale run at tt saw the tap rise by
+  0.55 mV (1.1 LSB) at bit 8's trial, about 23 fC into 42 pF, and the charge depends on how
+  far the top plate sits from the reference. Within one conversion the trim absorbs it,
+  because the trim is computed from a conversion that carries the same kick. Back-to-back
+  lower-half conversions add about Q f R = 0.6 mV on average, which the trim at one input
+  history cannot cancel. The plan assumed 7 fF on the reference input. The fix needs a
+  smaller reference-side load or a precharge of the reference input from a source other
+  than the ladder, and it is open.
+
+Gate-level power run stops on a clock edge
+  The power bench, with the controller as kit gates, stopped with 'timestep too small' on a
+  rising clock edge (5.0 us and 9.29 us in two runs), first reported in the isolated
+  p-well's diode and then in the VIN and VREF pins. The VIN and VREF pins now carry
+  estimated wire loads (40 fF and 150 fF) in selsar_core, which every whole-converter bench
+  shares. POWER_FIX

@@ -5,8 +5,8 @@ import sys
 
 UNIT_SIDE_UM = 3.65
 BITS = 9
-# Cfix completes Ctot = 921.6 Cu together with the top-plate parasitic (about 8 Cu estimated)
-FIX_UNITS = 403
+# Cfix completes Ctot = 921.6 Cu together with the top-plate parasitic (re-centred on the midscale bench)
+FIX_UNITS = 405
 
 
 def netlist(fix_units=FIX_UNITS):

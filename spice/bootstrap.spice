@@ -1,10 +1,7 @@
 * bootstrap: bootstrapped NMOS sampling switch, VIN to TOP
 
-* While sample is low (hold) the switch gate is grounded, the well is on VSS and the boost
-* capacitor is charged to VDD between boost_top and boost_bottom. While sample is high (track)
-* the capacitor sits across the switch gate and VIN, and the well follows VIN.
-* Every device whose drain or gate reaches the boosted node sits in one isolated p-well (well),
-* so no terminal pair sees more than VDD plus the charge-sharing loss.
+* Every NMOS whose gate or drain reaches the boosted gate sits in one isolated p-well (well),
+* which follows VIN while tracking, so no terminal pair sees much more than VDD.
 .subckt bootstrap vin top sample vdd vss
 
 * control phases
@@ -17,8 +14,8 @@ XMDLN2 plate_reset delay_mid vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMDLP2 plate_reset delay_mid vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * switch and its isolated well
-XMSW top gate vin well sg13_lv_nmos w=1.5u l=0.13u  ; Ron 0.7 kohm at ss_cold, 0.46 nA off at ff_hot
-XISO well vdd vss isolbox w=9u l=6u  ; holds the switch and the five devices below
+XMSW top gate vin well sg13_lv_nmos w=1.5u l=0.13u  ; Ron 0.62 kohm at ss_cold (track), 0.25 nA off at ff_hot (droop)
+XISO well vdd vss isolbox w=9u l=6u  ; switch and the NMOS below with bulk on well
 XMWELLIN well gate vin well sg13_lv_nmos w=0.3u l=0.13u  ; well follows VIN while tracking
 XMWELLOFF well plate_reset vss vss sg13_lv_nmos w=0.3u l=0.13u  ; well to VSS in hold
 XMBOTIN boost_bottom gate vin well sg13_lv_nmos w=1u l=0.13u  ; plate to VIN, 1 kohm or less

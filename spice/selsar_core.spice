@@ -57,6 +57,8 @@ xdone done lg_done vdd vss sg13g2_buf_2
 * estimated wire loads
 * The top-plate route runs over the whole array, so it gets the largest share.
 xwtop top vss cparasitic c=120f
+xwvin vin vss cparasitic c=40f
+xwvref vref vss cparasitic c=150f
 xwb8 b8 vss cparasitic c=60f
 xwb7 b7 vss cparasitic c=35f
 xwb6 b6 vss cparasitic c=20f

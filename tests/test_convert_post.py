@@ -12,9 +12,10 @@ VDD = 1.2
 LSB = 0.5 / 1024
 
 
-def synthetic(path, vins, codes, gaps=None, drop=None):
+def synthetic(path, vins, codes, gaps=None, drop=None, lags=None):
     """Write a convert.dat with one DONE pulse per code, sampling 10 cycles before it."""
     gaps = gaps or [14] * len(codes)
+    lags = lags or [0.0] * len(codes)
     step = 2e-9
     starts = np.cumsum([0] + gaps[:-1]) + 5
     stop = (starts[-1] + 16) * PERIOD
@@ -25,11 +26,11 @@ def synthetic(path, vins, codes, gaps=None, drop=None):
     sample = np.zeros_like(time)
     vin = np.full_like(time, vins[0])
     bits = np.zeros((10, len(time)))
-    for index, (start, value, code) in enumerate(zip(starts, vins, codes)):
+    for index, (start, value, code, lag) in enumerate(zip(starts, vins, codes, lags)):
         sample[(cycle >= start) & (cycle < start + 3)] = VDD
         if index + 1 < len(vins):
             vin[cycle >= start + 3.1] = vins[index + 1]
-        window = (cycle >= start + 13) & (cycle < start + 14)
+        window = (cycle >= start + 13 + lag) & (cycle < start + 14 + lag)
         done[window] = VDD
         later = cycle >= start + 13
         for bit in range(10):
@@ -97,6 +98,13 @@ def test_short_done_gap_is_reported(tmp_path, capsys):
     path = synthetic(tmp_path / "convert.dat", vins, [10, 20, 30], gaps=[13, 14, 14])
     assert convert_post.main(["--conversions", "3", "--data", str(path)]) == 0
     assert figures(capsys.readouterr().out)["done_cycles"] == pytest.approx([13, 14], abs=0.01)
+
+
+def test_done_edge_jitter_keeps_whole_cycles(tmp_path, capsys):
+    vins = [middle(10), middle(20), middle(30)]
+    path = synthetic(tmp_path / "convert.dat", vins, [10, 20, 30], lags=[0.02, -0.02, 0.03])
+    assert convert_post.main(["--conversions", "3", "--data", str(path)]) == 0
+    assert figures(capsys.readouterr().out)["done_cycles"] == [14, 14]
 
 
 def test_missing_done_pulse_fails(tmp_path):
