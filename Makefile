@@ -39,7 +39,7 @@ spice/cdac_array.spice: scripts/gen_cdac_array.py
 # one conversion run at typical, printing inputs and codes
 sim: cosim
 	signoff sim $(CONFIG) convert --corner tt
-	@cat build/signoff/selsar.sim.convert/spec/convert/tt/run.log | grep '^vin ' || true
+	@grep '^vin ' build/signoff/selsar.sim.convert/spec/convert/tt/post.log
 
 # one bench at one corner: make droop CORNER=ff_hot
 $(BENCHES): cosim logic

@@ -92,6 +92,7 @@ def trim_sources(code, supply="{vdd}"):
 CONVERTER = """\
 * {title}
 {header}
+{options}
 .include {netlist}
 .include {root}/spice/selsar_core.spice
 {logic}
@@ -157,13 +158,14 @@ def input_source(values):
     return "vin_src vin_src 0 pwl(" + "\n+ ".join(points) + ")"
 
 
-def converter_deck(title, header, netlist, values, trim, measures="", extra_saves=""):
+def converter_deck(title, header, netlist, values, trim, measures="", extra_saves="", logic=None, options=""):
+    """A whole-converter deck from the operating point, one conversion a value."""
     stop = edge(1) + 14 * PERIOD * len(values) + PERIOD
     columns = " ".join(["v(vin_src)", "v(clk)", "v(done)"] + [f"v(d{bit})" for bit in range(9, -1, -1)]
                        + ["v(xdut.xcore.sample)"])
     return CONVERTER.format(
-        title=title, header=header, netlist=netlist, root=ROOT,
-        logic=COSIM_LOGIC.format(root=ROOT), dut=COSIM_DUT, period=f"{PERIOD:.9e}",
+        title=title, header=header, options=options, netlist=netlist, root=ROOT,
+        logic=logic or COSIM_LOGIC.format(root=ROOT), dut=COSIM_DUT, period=f"{PERIOD:.9e}",
         trim=trim_sources(trim), vin=input_source(values), stop=f"{stop:.6e}",
         saves=columns + " " + extra_saves, measures=measures, columns=columns,
     )

@@ -65,20 +65,46 @@ False droop from the MIM units' series resistance
   a 0.2 ns step, and its figure is a bound rather than a leakage measurement at tt and
   ss_cold. At ff_hot the off leakage (0.25 nA) alone gives 0.11 LSB over 11 cycles.
 
-Reference-input charge moves the tap (open)
-  When REFSEL moves the preamplifier's reference input from VREF to the tap, the 48 um input
-  device's gate charge is taken from the tap. The midscale run at tt saw the tap rise by
-  0.55 mV (1.1 LSB) at bit 8's trial, about 23 fC into 42 pF, and the charge depends on how
-  far the top plate sits from the reference. Within one conversion the trim absorbs it,
-  because the trim is computed from a conversion that carries the same kick. Back-to-back
-  lower-half conversions add about Q f R = 0.6 mV on average, which the trim at one input
-  history cannot cancel. The plan assumed 7 fF on the reference input. The fix needs a
-  smaller reference-side load or a precharge of the reference input from a source other
-  than the ladder, and it is open.
+Reference-input charge moved the tap
+  When REFSEL moved the preamplifier's reference input from VREF to the tap, the 48 um
+  input device's gate charge and refsel's own were taken from the tap (about 140 kohm and
+  42 pF). The midscale run at tt saw the tap rise by 0.55 mV (1.1 LSB) at bit 8's trial,
+  and four back-to-back lower-half conversions moved it by 1.60 LSB at the decisions
+  (tap_kick deck at tt). The trim absorbed part of it at one input history only. refsel
+  now cuts VREF at once, holds the reference input for a self-timed window (about 90 ns at
+  tt) on a 0.2 V reservoir of its own (an rppd divider from VREF with 4.1 pF), and only
+  then connects it to the tap. The tap_kick deck reads 0.125 LSB at tt, 0.076 at ss_cold
+  and 0.222 at ff_hot against the 0.25 LSB row of our own. The nominal die's ideal trim
+  code moved from 15.79 to 16.84, because the old code had been absorbing the kick.
+
+Converter gain 0.8% high
+  Cfix had been raised to 405 units to centre the trim while the reference switch's kick
+  was still part of the midscale error. With the kick gone, a hand run at tt of the power
+  bench's inputs with the cosimulated controller read 96 for an ideal 100 and 802 for 800,
+  a gain 0.8% high about midscale (dc8 had shown the same as 0 for an ideal 4). Cfix is
+  back at 398 units, which brings Ctot near 921.6 Cu with the estimated top-plate load, and
+  the ladder's bottom units are 1.1 um shorter than the top ones, which puts the nominal
+  die's ideal trim code at 15.86 (midscale deck at tt, no mismatch).
+
+Decision kicks onto the reference input
+  With the precharge in place, the reference device's gate-drain overlap still pushed
+  about 5 fC onto the reference input whenever the preamplifier output swung, 0.29 LSB at
+  bit 7's decision. A 38 fF MIM from the opposite output to the reference input cancels
+  it, and the load capacitor on that output was trimmed to keep the pole.
+
+Reference selector gates overlapped
+  The VREF and tap gates were both on for an instant when REFSEL rose, about 2 fC into the
+  tap each conversion. The VREF gate now waits for the delayed select (break before make).
+  A 1 um precharge gate also released about 0.6 fC into the tap as it opened, so it is now
+  0.3 um wide.
 
 Gate-level power run stops on a clock edge
   The power bench, with the controller as kit gates, stopped with 'timestep too small' on a
   rising clock edge (5.0 us and 9.29 us in two runs), first reported in the isolated
   p-well's diode and then in the VIN and VREF pins. The VIN and VREF pins now carry
   estimated wire loads (40 fF and 150 fF) in selsar_core, which every whole-converter bench
-  shares. POWER_FIX
+  shares, and the controller's clock is driven by an sg13g2_buf_8, as a tree root would.
+  Neither change, nor a smaller gmin and abstol, a 10 ns step limit, itl4 = 100 or method
+  trap, got the run through: the controller alone, as gates with its clock chain, stopped
+  the same way on clock edges. A 1 Tohm shunt on every node (rshunt) got both through, and
+  the power bench now runs with it.

@@ -14,8 +14,13 @@ XM2 nout ref tail tail sg13_lv_pmos w=48u l=0.5u ng=6
 * in the 0.2 V mode at ff_hot above about 0.35 V, so the loads stay near 47 kohm.
 XR1 pout vss vss rppd w=1u l=29u b=5                     ; 47 kohm, output common mode 0.35 V
 XR2 nout vss vss rppd w=1u l=29u b=5
-XC1 pout vss cap_cmim w=15u l=15u                        ; 340 fF, pole 9.3 MHz at tt with the latch input
-XC2 nout vss cap_cmim w=15u l=15u
+XC1 pout vss cap_cmim w=14.2u l=14.2u                    ; 305 fF, with XN2 the same 340 fF as nout
+XC2 nout vss cap_cmim w=15u l=15u                        ; 340 fF, pole 9.3 MHz at tt with the latch input
+
+* reference-side neutralization
+* XM2's gate-drain overlap hands the tap about 5 fC whenever the preamp swings to one
+* side, so a cap of the same size from the opposite output cancels it on ref.
+XN2 pout ref cap_cmim w=5u l=5u                          ; 38 fF, nulls the kick at tt (tap_kick)
 
 * StrongARM, resets low while clk is high
 XML0 stail clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; decides in about 1.1 ns at ss_cold

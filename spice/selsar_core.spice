@@ -23,8 +23,9 @@ xbias ibias vbp vdd vss bias
 xcomp top ref clk_i comp vbp vdd vss comparator
 
 * clock and start into the core
+* The logic's clock buffer drives every flip-flop of the controller, as a tree root would.
 xclkbuf clk_i clk vdd vss sg13g2_buf_4
-xclklg lg_clk clk_i vdd vss sg13g2_buf_1
+xclklg lg_clk clk_i vdd vss sg13g2_buf_8
 xstart lg_start start vdd vss sg13g2_buf_1
 xcompbuf lg_comp comp vdd vss sg13g2_buf_1
 

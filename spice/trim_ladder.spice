@@ -50,16 +50,18 @@ XRS2 n3 n2 vss rppd w=2u l=2.18u
 XRS1 n2 n1 vss rppd w=2u l=2.18u
 XRS0 n1 n0 vss rppd w=2u l=2.18u
 
-* bottom resistor, 8 units of 30.5 kohm
-* Units are 0.2 um shorter than the top ones, which puts code 15.5 at VREF - 0.25 V.
-XRB0 n0 bottom0 vss rppd w=0.5u l=59.8u
-XRB1 bottom0 bottom1 vss rppd w=0.5u l=59.8u
-XRB2 bottom1 bottom2 vss rppd w=0.5u l=59.8u
-XRB3 bottom2 bottom3 vss rppd w=0.5u l=59.8u
-XRB4 bottom3 bottom4 vss rppd w=0.5u l=59.8u
-XRB5 bottom4 bottom5 vss rppd w=0.5u l=59.8u
-XRB6 bottom5 bottom6 vss rppd w=0.5u l=59.8u
-XRB7 bottom6 vss vss rppd w=0.5u l=59.8u
+* bottom resistor, 8 units of 30.0 kohm
+* Units are 1.1 um shorter than the top ones. That puts the nominal die's ideal trim
+* code near 15.5 with the offsets of the reference switch and comparator included,
+* which hold the ideal tap about 1.6 mV under VREF - 0.25 V.
+XRB0 n0 bottom0 vss rppd w=0.5u l=58.9u
+XRB1 bottom0 bottom1 vss rppd w=0.5u l=58.9u
+XRB2 bottom1 bottom2 vss rppd w=0.5u l=58.9u
+XRB3 bottom2 bottom3 vss rppd w=0.5u l=58.9u
+XRB4 bottom3 bottom4 vss rppd w=0.5u l=58.9u
+XRB5 bottom4 bottom5 vss rppd w=0.5u l=58.9u
+XRB6 bottom5 bottom6 vss rppd w=0.5u l=58.9u
+XRB7 bottom6 vss vss rppd w=0.5u l=58.9u
 
 * trim complements, static, minimum size
 XMN0 trim0_b trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u

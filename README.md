@@ -32,10 +32,35 @@ latch output reaches the logic the same way.
 ## Results
 
 These are the first circuit's figures on the schematic with estimated wire loads, from
-RESULTS_RUN. Nothing is drawn yet, so no figure is extracted, and the Python model does not
+`signoff run signoff/selsar.toml` of 2026-12-19 (schematic, every corner; trim_window on 8 mismatch samples at tt). Nothing is drawn yet, so no figure is extracted, and the Python model does not
 exist yet. Rows marked pending are listed in `signoff/pending` with their reason.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Code error, whole converter from power-up (function_typical, function_corners) | 4 LSB at tt, 8 at every corner | 1 | 3 | 1 | met |
+| Cycles between DONE pulses (conversion_cycles) | 14 | 14 | 14 | 14 | met |
+| 8 DC codes against the endpoint line, typical trim (inl_typical, inl_corners) | 1.5 LSB at tt, 2.5 at every corner | 1.00 | 0.69 | 1.71 | met, DAC not yet extracted |
+| Comparator noise at 85 C, estimated from .noise (comparator_noise) | 120 uV | 97.2 | 89.6 | 109.3 | met |
+| Preamplifier tail VDS (tail_headroom) | at least 100 mV | 390 | 186 | 602 | met |
+| Bottom-plate settling (dac_settling) | 178.5 ns | 17.7 | 45.5 | 15.8 | met |
+| Hold droop over one conversion (hold_droop) | 0.25 LSB | 0.149 | 0.140 | 0.129 | met |
+| Ladder current (ladder_current) | 1 uA | 0.886 | 0.813 | 0.973 | met |
+| Largest and smallest trim step (trim_step, trim_monotonic) | 0.55 and at least 0.45 LSB | 0.526, 0.524 | 0.524, 0.522 | 0.528, 0.525 | met |
+| Trim span (trim_span) | at least 15.5 LSB | 16.26 | 16.22 | 16.32 | met |
+| Ideal trim code of the untrimmed die (trim_window) | 2 to 29 | 15.02 to 17.36 | | | met |
+| Largest terminal-pair voltage in the bootstrap (soa, own) | 1.6 V | 1.436 | 1.420 | 1.440 | met |
+| Tap shift over four lower-half conversions (tap_kick, own) | 0.25 LSB | 0.116 | 0.072 | 0.204 | met |
+| HD2 of held values, 95 kHz sine (sampling_hd2_stretch, own stretch) | 89 uV | 4.1 | 10.8 | 4.5 | met |
+| Power at typical with the controller as gates (power) | 40 uW | | | | pending: the gate-level run stops on a clock edge |
+| Midscale DNL, SNDR, SFDR, model against transistors | see the limits file | | | | pending: the Python model is not built |
+| Logic bench, reset test, OpenROAD flow | see the limits file | | | | pending: not built |
+
+The worst code error at ss_cold (+3 LSB) is the first conversion after power-up, 38 us
+after the supplies rise, when the tap has not quite reached its final value. The power row
+has no figure from its bench. Two hand runs at tt put it near 25 uW: 22.2 uW at the VDD,
+VREF and IBIAS pins with the controller cosimulated, and 2.9 uW for the controller alone as
+kit gates with its clock buffer. Those runs were made before Cfix went from 405 to 398
+units and are not a sign-off figure.
 
 ## Pins
 
@@ -52,7 +77,7 @@ RESULTS_TABLE
 | VDD, VSS | supply | 1.2 V (1.08 V to 1.32 V), ground |
 
 One LSB is 0.5 V / 1024 = 488.3 uV. The trim code of the nominal die at typical is 16
-(ideal 15.79 from `signoff sim signoff/selsar.toml midscale --corner tt --samples 0`), and
+(ideal 15.86 from `signoff sim signoff/selsar.toml midscale --corner tt --samples 0`), and
 the convert deck uses it. A die is trimmed once at typical and 27 C and keeps its code at
 every corner.
 
@@ -99,7 +124,7 @@ pending list.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a block; `selsar_core.spice` is the top with estimated wire loads and the interface cells, `selsar_cosim.spice` adds the cosimulated controller |
+| `spice/` | one subcircuit a block; `selsar_core.spice` is the top with estimated wire loads and the interface cells, `selsar_cosim.spice` adds the cosimulated controller and `selsar_gates.spice` the synthesised one |
 | `rtl/` | `sar_logic.sv`, the controller, and `sar_cosim.v`, its d_cosim wrapper |
 | `benches/` | ngspice decks and the command benches (dc8, midscale, power) |
 | `scripts/` | `gen_cdac_array.py` writes `spice/cdac_array.spice`; `gates_to_spice.py` turns Yosys gates into a subcircuit |
