@@ -47,6 +47,15 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def failures(log):
+    """Log lines that void a run; a stepping method that gives way to the next is not one."""
+    return [
+        line for line in log.splitlines()
+        if re.search(r"^\s*error|error:|failed|aborted|too small|transient op started", line, re.I)
+        and not re.search(r"gmin stepping|source stepping", line)
+    ]
+
+
 def run_deck(folder, name, text, minutes=15):
     """Run one deck in folder; return its log.
 
@@ -64,11 +73,7 @@ def run_deck(folder, name, text, minutes=15):
         raise RunError(f"{name}: ngspice timed out") from error
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [
-        line for line in log.splitlines()
-        if re.search(r"^\s*error|error:|failed|aborted|too small|transient op started", line, re.I)
-        and not re.search(r"gmin stepping|source stepping", line)
-    ]
+    bad = failures(log)
     if result.returncode != 0 or bad:
         raise RunError(f"{name}: ngspice failed: {(bad or [f'exit {result.returncode}'])[0]}")
     return log
@@ -81,11 +86,11 @@ def measured(log, name):
     return float(match.group(1))
 
 
-def trim_sources(code, supply="{vdd}"):
+def trim_sources(code):
     if not 0 <= code <= 31:
         raise RunError(f"trim code {code} out of range")
     return "\n".join(
-        f"vtrim{bit} trim{bit} 0 {supply if (code >> bit) & 1 else 0}" for bit in range(5)
+        f"vtrim{bit} trim{bit} 0 {'{vdd}' if (code >> bit) & 1 else 0}" for bit in range(5)
     )
 
 

@@ -88,3 +88,18 @@ def test_measured_reads_a_value_and_fails_without_one():
     assert sr.measured(log, "top_held") == pytest.approx(0.4493)
     with pytest.raises(sr.RunError):
         sr.measured(log, "tap")
+
+
+def test_log_failures_void_a_run_and_stepping_notes_do_not():
+    log = "\n".join([
+        "Warning: Dynamic gmin stepping failed",
+        "Warning: source stepping failed",
+        "Note: Dynamic gmin stepping completed",
+        "top_held            =  4.493e-01",
+    ])
+    assert sr.failures(log) == []
+    for line in ("Error: measure  tap  when(WHEN) : out of interval",
+                 "doAnalyses: TRAN:  Timestep too small; time = 5e-06",
+                 "Note: Transient op started",
+                 "run simulation(s) aborted"):
+        assert sr.failures(log + "\n" + line) == [line]

@@ -101,7 +101,7 @@ The project needs these on the machine (the `chip` machine image has them):
 
 - `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is
   signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
-- ngspice 45 with XSPICE and d_cosim, and Verilator 5 (the controller is cosimulated).
+- ngspice 45 with XSPICE and d_cosim, Verilator 5 and g++ (the controller is cosimulated).
 - Yosys with read_slang (the controller is synthesised to sg13g2_stdcell for the power bench).
 - The IHP SG13G2 kit (ihp-sg13g2) under `$PDK_ROOT`.
 - Python 3.11 with the packages in `requirements.txt`, and GNU make.
@@ -116,7 +116,7 @@ python3 -m pip install -r requirements.txt && make test    # the tests
 ```
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole
-sign-off, which takes about half an hour on 8 cores. CI (`.ci/run`) installs what it uses,
+sign-off, which took 14 to 17 minutes on 8 cores. CI (`.ci/run`) installs what it uses,
 runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the
 pending list.
 
