@@ -19,8 +19,9 @@ GATE_LOGIC = """\
 .include {root}/spice/selsar_gates.spice
 """
 
-# Without a shunt on every node the gate-level run stopped on a clock edge with
-# 'timestep too small'. 1 Tohm draws 1.2 pA at most, far below the figure.
+# A shunt on every node let the controller alone, as gates, run through clock
+# edges where it had stopped with 'timestep too small'. The whole converter still
+# stops on a clock edge with it. 1 Tohm draws 1.2 pA at most, far below the figure.
 OPTIONS = ".options rshunt=1e12"
 
 MEASURES = """\

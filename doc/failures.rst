@@ -106,5 +106,7 @@ Gate-level power run stops on a clock edge
   shares, and the controller's clock is driven by an sg13g2_buf_8, as a tree root would.
   Neither change, nor a smaller gmin and abstol, a 10 ns step limit, itl4 = 100 or method
   trap, got the run through: the controller alone, as gates with its clock chain, stopped
-  the same way on clock edges. A 1 Tohm shunt on every node (rshunt) got both through, and
-  the power bench now runs with it.
+  the same way on clock edges. A 1 Tohm shunt on every node (rshunt) got the controller
+  alone through 16 us, and the power bench keeps it, but the whole converter with the
+  present reference selector still stops at 2.857 us at tt (sign-off run of 2026-12-19).
+  This is open, and the power row is pending.
