@@ -57,10 +57,11 @@ exist yet. Rows marked pending are listed in `signoff/pending` with their reason
 
 The worst code error at ss_cold (+3 LSB) is the first conversion after power-up, 38 us
 after the supplies rise, when the tap has not quite reached its final value. The power row
-has no figure from its bench. Two hand runs at tt put it near 25 uW: 22.2 uW at the VDD,
-VREF and IBIAS pins with the controller cosimulated, and 2.9 uW for the controller alone as
-kit gates with its clock buffer. Those runs were made before Cfix went from 405 to 398
-units and are not a sign-off figure.
+has no figure from its bench: the whole-converter run with the controller as kit gates
+stops with 'timestep too small' near a clock edge (doc/failures.rst). Two hand runs at tt put
+it near 25 uW: 22.21 uW at the VDD, VREF and IBIAS pins from the power deck with the
+controller cosimulated (2026-12-20, schematic), and 2.9 uW for the controller alone as kit
+gates with its clock buffer (2026-12-19, schematic). Neither is a sign-off figure.
 
 ## Pins
 
