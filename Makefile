@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIG := signoff/selsar.toml
 CORNER ?= tt
 NGSPICE_SCRIPTS := $(dir $(realpath $(shell command -v ngspice)))../share/ngspice/scripts
-BENCHES := convert dc8 midscale power comp_noise comp_headroom dac_settle droop ladder soa track
+BENCHES := convert idle dc8 midscale power comp_noise comp_headroom dac_settle droop ladder soa track
 
 .PHONY: all cosim logic sim test signoff clean $(BENCHES)
 

@@ -56,7 +56,8 @@ def decode(waves, vdd):
     clock = rising_edges(time, waves["v(clk)"], half)
     if len(clock) < 3:
         raise WaveformError("no running clock")
-    period = float((clock[-1] - clock[0]) / (len(clock) - 1))
+    # the median spacing, so that a stopped clock does not stretch the period
+    period = float(np.median(np.diff(clock)))
     done = rising_edges(time, waves["v(done)"], half)
     samples = falling_edges(time, waves["v(xdut.xcore.sample)"], half)
     rows = []
@@ -73,16 +74,20 @@ def decode(waves, vdd):
     return period, done, rows
 
 
+def load(data=None):
+    """The run's supply and waveforms: data, or convert.dat in the run's folder."""
+    path = data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "convert.dat")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    return vdd, read_waveforms(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--conversions", type=int, required=True)
     parser.add_argument("--data", default=None)
     args = parser.parse_args(argv)
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = args.data or os.path.join(folder, "convert.dat")
     try:
-        vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-        waves = read_waveforms(path)
+        vdd, waves = load(args.data)
         period, done, rows = decode(waves, vdd)
     except (WaveformError, ValueError) as error:
         print(f"convert_post: {error}", file=sys.stderr)

@@ -6,7 +6,7 @@ and the plan. A second reading of the plan and the specification added case R2-1
 table keeps each failing case, its severity, the fix as built and the bench that covers
 it. Status says what the schematic runs of the first circuit showed. Figures are from the
 whole ``signoff run signoff/selsar.toml`` of 2026-12-19 on the schematic, with estimated
-wire loads.
+wire loads, except where a row names its own run.
 
 .. list-table::
    :header-rows: 1
@@ -90,5 +90,11 @@ wire loads.
      - serious
      - Idle is SAMPLE low with every bottom plate and REFSEL on VREF, so the boost capacitor
        is recharged for as long as the converter idles.
-     - convert deck (first conversion after an idle); logic bench once built
-     - Fixed in the controller. The convert deck idles 38 us with the clock stopped, and its first conversion is right at tt and ff_hot and 3 LSB high at ss_cold, where the tap is still waking. The long-idle check in the logic bench is pending.
+     - idle deck, row idle_wake (own); convert deck; logic bench once built
+     - Fixed in the controller. The idle deck stops a burst in the middle of a conversion,
+       gives two rising edges with START low, stops the clock for 10 ms while VIN moves from
+       0.215 V to 0.689 V, then judges two conversions: largest code error 1 LSB at tt,
+       ss_cold and ff_hot, and SAMPLE at 0 V through the idle (``signoff sim`` of the idle
+       bench at each corner, 2026-12-20, schematic). The plan's idle, with the switch on,
+       was not simulated. The check of SAMPLE while START is low in the logic bench is
+       pending with that bench.

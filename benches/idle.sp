@@ -1,0 +1,105 @@
+selsar idle: whole converter, first conversions after a 10 ms idle
+* Supplies rise from zero with START low and the tap wakes. A first burst runs
+* two conversions and is stopped by START falling in the middle of a third. The
+* clock gives two more rising edges with START low, as the pins require, then
+* stops for 10 ms while VIN moves far from the value left on the top plate.
+* The clock restarts two cycles before START, and the second burst's two
+* conversions are judged. With the switch open through the idle, the boost
+* capacitor is recharged and the first sample tracks the new input.
+
+.include spice/selsar_cosim.spice
+.include spice/selsar_core.spice
+.model sar_logic_cosim d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
+
+* timing
+.param tcyc=357.142857n
+.param twake=38u
+.param tidle=10m
+.param lsb={0.5/1024}
+* Trim code of the nominal die at typical, as in the convert deck
+.param trim=16
+
+* first burst: cycle 1 of the first conversion at edge0
+.param tclk0={twake - 2*tcyc}
+.param edge0={twake + tcyc}
+* START falls in cycle 6 of the third conversion; the reset edge is edge0 + 34 cycles
+.param tfall={edge0 + 33.5*tcyc}
+* second burst
+.param tclk2={tfall + tidle}
+.param edge2={tclk2 + 3*tcyc}
+.param tstop={edge2 + 29*tcyc}
+
+* Inputs. The aborted conversion leaves the top plate near 0.215 V; the idle
+* moves VIN near the top of the range.
+.param vin0={0.2 + 700.5*lsb}
+.param vin1={0.2 + 120.5*lsb}
+.param vin2={0.2 + 30.5*lsb}
+.param vin3={0.2 + 1000.5*lsb}
+.param vin4={0.2 + 400.5*lsb}
+
+* The input moves 20 ns after the switch opens; vin3 arrives 1 ms into the idle.
+.param tmove0={edge0 + 3*tcyc + 20n}
+.param tmove1={edge0 + 17*tcyc + 20n}
+.param tmove2={tfall + 1m}
+.param tmove3={edge2 + 3*tcyc + 20n}
+vin_src vin_src 0 pwl(0 {vin0}
++ {tmove0} {vin0} {tmove0 + 10n} {vin1}
++ {tmove1} {vin1} {tmove1 + 10n} {vin2}
++ {tmove2} {vin2} {tmove2 + 10n} {vin3}
++ {tmove3} {vin3} {tmove3 + 10n} {vin4})
+rvin vin_src vin 1k
+
+* supplies from zero
+vdd vdd 0 pwl(0 0 1u {vdd})
+vref_src vref_src 0 pwl(0 0 1u {vref})
+rvref vref_src vref 50
+iibias 0 ibias pwl(0 0 1u 1u)
+
+* The clock is two pulse trains in series: 39 edges for the first burst (the
+* last two with START low), 32 for the second. Nothing toggles in the idle.
+vclk1 clk_a 0 pulse(0 {vdd} {tclk0} 1n 1n {tcyc/2 - 1n} {tcyc} 39)
+vclk2 clk_src clk_a pulse(0 {vdd} {tclk2} 1n 1n {tcyc/2 - 1n} {tcyc} 32)
+rclk clk_src clk 100
+vstart start_src 0 pwl(0 0 {edge0 - tcyc/2} 0 {edge0 - tcyc/2 + 1n} {vdd}
++ {tfall} {vdd} {tfall + 1n} 0
++ {edge2 - tcyc/2} 0 {edge2 - tcyc/2 + 1n} {vdd})
+rstart start_src start 100
+
+* static trim pins, rising with the supply
+vtrim4 trim4 0 pwl(0 0 1u {vdd*(floor(trim/16) - 2*floor(trim/32))})
+vtrim3 trim3 0 pwl(0 0 1u {vdd*(floor(trim/8) - 2*floor(trim/16))})
+vtrim2 trim2 0 pwl(0 0 1u {vdd*(floor(trim/4) - 2*floor(trim/8))})
+vtrim1 trim1 0 pwl(0 0 1u {vdd*(floor(trim/2) - 2*floor(trim/4))})
+vtrim0 trim0 0 pwl(0 0 1u {vdd*(trim - 2*floor(trim/2))})
+
+xdut vin vref ibias clk start trim4 trim3 trim2 trim1 trim0
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 selsar
+
+* a kit-cell load on every digital output
+xl9 l9 d9 vdd 0 sg13g2_buf_1
+xl8 l8 d8 vdd 0 sg13g2_buf_1
+xl7 l7 d7 vdd 0 sg13g2_buf_1
+xl6 l6 d6 vdd 0 sg13g2_buf_1
+xl5 l5 d5 vdd 0 sg13g2_buf_1
+xl4 l4 d4 vdd 0 sg13g2_buf_1
+xl3 l3 d3 vdd 0 sg13g2_buf_1
+xl2 l2 d2 vdd 0 sg13g2_buf_1
+xl1 l1 d1 vdd 0 sg13g2_buf_1
+xl0 l0 d0 vdd 0 sg13g2_buf_1
+xldone ldone done vdd 0 sg13g2_buf_1
+
+* From zero. While the clock runs, its corners every half cycle bound the step;
+* a 1 us limit lets the 10 ms idle pass in about 10,000 steps (the convert
+* deck's 50 ns limit would take 200,000).
+.tran 5n {tstop} 0 1u uic
+
+.control
+save v(vin_src) v(clk) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
++ v(xdut.xcore.sample) v(xdut.xcore.top)
+run
+* the simulator's own time points: a 5 ns grid over 10 ms would be 2 million rows
+set wr_singlescale
+set wr_vecnames
+wrdata convert.dat v(vin_src) v(clk) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.xcore.sample)
+.endc
+.end

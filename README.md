@@ -32,7 +32,7 @@ latch output reaches the logic the same way.
 ## Results
 
 These are the first circuit's figures on the schematic with estimated wire loads, from
-`signoff run signoff/selsar.toml` of 2026-12-19 (schematic, every corner; trim_window on 8 mismatch samples at tt). Nothing is drawn yet, so no figure is extracted, and the Python model does not
+`signoff run signoff/selsar.toml` in CI on a fresh clone, 2026-12-20 (schematic, every corner; trim_window on 8 mismatch samples at tt). Nothing is drawn yet, so no figure is extracted, and the Python model does not
 exist yet. Rows marked pending are listed in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -49,6 +49,7 @@ exist yet. Rows marked pending are listed in `signoff/pending` with their reason
 | Trim span (trim_span) | at least 15.5 LSB | 16.26 | 16.22 | 16.32 | met |
 | Ideal trim code of the untrimmed die (trim_window) | 2 to 29 | 15.02 to 17.36 | | | met |
 | Largest terminal-pair voltage in the bootstrap (soa, own) | 1.6 V | 1.436 | 1.420 | 1.440 | met |
+| Code error of the two conversions after a 10 ms idle with the clock stopped (idle_wake, own) | 4 LSB | 1 | 1 | 1 | met |
 | Tap shift over four lower-half conversions (tap_kick, own) | 0.25 LSB | 0.116 | 0.072 | 0.204 | met |
 | HD2 of held values, 95 kHz sine (sampling_hd2_stretch, own stretch) | 89 uV | 4.1 | 10.8 | 4.5 | met |
 | Power at typical with the controller as gates (power) | 40 uW | | | | pending: the gate-level run stops on a clock edge |
@@ -70,7 +71,7 @@ gates with its clock buffer (2026-12-19, schematic). Neither is a sign-off figur
 | VIN | analog in | 0.2 V to 0.7 V, driven through 1 kohm |
 | VREF | analog in | 0.45 V, driven through 50 ohm |
 | IBIAS | analog in | 1 uA flowing into the pin |
-| CLK | in | 2.8 MHz, 50% duty, 14 cycles a conversion; may be stopped while START is low |
+| CLK | in | 2.8 MHz, 50% duty, 14 cycles a conversion; may be stopped while START is low, once a rising edge has seen START low |
 | START | in | sampled on the rising CLK edge; high converts back to back, low idles and resets the logic |
 | TRIM[4:0] | in | static tap trim; code 0 gives the lowest tap, each code raises it by about 0.52 LSB |
 | D[9:0] | out | straight binary, 0 at 0.2 V and 1023 just below 0.7 V; held from DONE to the next DONE, cleared while START is low |
@@ -93,8 +94,12 @@ and raises DONE. The StrongARM resets while CLK is high, so its decision is held
 latch and read on the next rising edge.
 
 While START is low the converter idles with the sampling switch open, every bottom plate
-and REFSEL on VREF. The bootstrap capacitor is recharged during every hold, so the first
-conversion after an idle of any length tracks as well as the others.
+and REFSEL on VREF, so no node inside the bootstrap is left floating and its capacitor is held
+charged. The controller enters the idle on the first rising edge that sees START low, so
+the clock must give that edge before it stops; a clock stopped with START still high would
+leave the switch as it was. The idle deck (`benches/idle.sp`) stops a burst in the middle
+of a conversion, stops the clock for 10 ms while VIN moves across the range, and judges
+the two conversions that follow (row idle_wake).
 
 ## Tools
 
@@ -127,7 +132,7 @@ pending list.
 |---|---|
 | `spice/` | one subcircuit a block; `selsar_core.spice` is the top with estimated wire loads and the interface cells, `selsar_cosim.spice` adds the cosimulated controller and `selsar_gates.spice` the synthesised one |
 | `rtl/` | `sar_logic.sv`, the controller, and `sar_cosim.v`, its d_cosim wrapper |
-| `benches/` | ngspice decks and the command benches (dc8, midscale, power) |
+| `benches/` | ngspice decks, their scripts (`convert_post.py`, `idle_post.py`) and the command benches (dc8, midscale, power) |
 | `scripts/` | `gen_cdac_array.py` writes `spice/cdac_array.spice`; `gates_to_spice.py` turns Yosys gates into a subcircuit |
 | `signoff/` | `selsar.toml` (benches and rows of our own), the locked `selsar.limits.toml`, and `pending` |
 | `tests/` | tests of the measurement scripts |
