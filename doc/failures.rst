@@ -115,17 +115,17 @@ Gate-level power run stops on a clock edge
   capacitor on every node (cshunt, 8.21 us), cshunt with reltol 1e-3 (2.857 us), 100 aF
   with reltol 1e-3 (2.50 us), chgtol 1e-16 with cshunt and reltol 1e-3 (5.71 us), the
   Sparse solver in place of KLU (2.857 us), a 1 ns print step (2.857 us), method trap with
-  reltol 1e-3 (1.07 us), backward Euler (maxord 1, 1.79 us), itl4 = 100 with looser
-  abstol and vntol (4.29 us), a smooth tanh clock with no breakpoints (0.67 us, in the
-  low phase), the controller mapped to sg13g2_dfrbp_1 in place of sg13g2_dfrbpq_1
-  (3.75 us, a falling edge), one tie cell for each flip-flop's reset in place of one shared
-  (8.21 us), and, as diagnostics only, the flip-flops' resets tied straight to VDD
-  (8.21 us), the bootstrap without its isolation box (2.857 us), and the gates running
-  beside the cosimulated controller with only dummy kit-cell loads on their outputs while
-  the cosimulated controller drives the converter (8.21 us). The last shows that the gates
-  stop the run even when they drive nothing of the converter. The node that ngspice names moves from run to run (VREF, VIN,
-  TOP, SAMPLE, START, CLK), and most stops fall within 0.3 ns of a clock edge's start,
-  before the clock buffer has moved, so no circuit node is the cause found. The same deck
-  with the controller cosimulated runs through with and without the shunt, and reads
-  22.21 uW at the VDD, VREF and IBIAS pins. The cause is not found; this stays open, and
-  the power row is pending.
+  reltol 1e-3 (1.07 us), backward Euler (maxord 1, 1.79 us), itl4 = 100 with looser abstol
+  and vntol (4.29 us), a smooth tanh clock with no breakpoints (0.67 us, in the low
+  phase), the controller mapped to sg13g2_dfrbp_1 in place of sg13g2_dfrbpq_1 (3.75 us, a
+  falling edge), one tie cell for each flip-flop's reset in place of one shared (8.21 us),
+  and, as diagnostics only, the flip-flops' resets tied straight to VDD (8.21 us), the
+  bootstrap without its isolation box (2.857 us), and the gates running beside the
+  cosimulated controller with only dummy kit-cell loads on their outputs while the
+  cosimulated controller drives the converter (8.21 us). The last shows that the gates
+  stop the run even when they drive nothing of the converter. The node that ngspice names
+  moves from run to run (VREF, VIN, TOP, SAMPLE, START, CLK), and most stops fall within
+  0.3 ns of a clock edge's start, before the clock buffer has moved, so no circuit node
+  has been found as the cause. The same deck with the controller cosimulated runs through
+  with and without the shunt, and reads 22.21 uW at the VDD, VREF and IBIAS pins. The
+  cause is not found; this stays open, and the power row is pending.
