@@ -1,8 +1,11 @@
 selsar idle: whole converter, first conversions after a 10 ms idle
 * Supplies rise from zero with START low and the tap wakes. A first burst runs
-* two conversions and is stopped by START falling in the middle of a third. The
-* clock gives two more rising edges with START low, as the pins require, then
-* stops for 10 ms while VIN moves far from the value left on the top plate.
+* two conversions and is stopped by START falling in cycle 1 of a third, with
+* the sampling switch on. The clock gives two more rising edges with START low
+* (the pins ask for one), then stops for 10 ms while VIN moves far from the
+* value left on the top plate. A controller that did not open the switch on
+* the first of those edges would be in cycle 3, with the switch on, when the
+* clock stops.
 * The clock restarts two cycles before START, and the second burst's two
 * conversions are judged. With the switch open through the idle, the boost
 * capacitor is recharged and the first sample tracks the new input.
@@ -22,14 +25,14 @@ selsar idle: whole converter, first conversions after a 10 ms idle
 * first burst: cycle 1 of the first conversion at edge0
 .param tclk0={twake - 2*tcyc}
 .param edge0={twake + tcyc}
-* START falls in cycle 6 of the third conversion; the reset edge is edge0 + 34 cycles
-.param tfall={edge0 + 33.5*tcyc}
+* START falls in cycle 1 of the third conversion; the reset edge is edge0 + 29 cycles
+.param tfall={edge0 + 28.5*tcyc}
 * second burst
 .param tclk2={tfall + tidle}
 .param edge2={tclk2 + 3*tcyc}
 .param tstop={edge2 + 29*tcyc}
 
-* Inputs. The aborted conversion leaves the top plate near 0.215 V; the idle
+* Inputs. The aborted conversion's tracking leaves the top plate near 0.215 V; the idle
 * moves VIN near the top of the range.
 .param vin0={0.2 + 700.5*lsb}
 .param vin1={0.2 + 120.5*lsb}
@@ -55,9 +58,9 @@ vref_src vref_src 0 pwl(0 0 1u {vref})
 rvref vref_src vref 50
 iibias 0 ibias pwl(0 0 1u 1u)
 
-* The clock is two pulse trains in series: 39 edges for the first burst (the
+* The clock is two pulse trains in series: 34 edges for the first burst (the
 * last two with START low), 32 for the second. Nothing toggles in the idle.
-vclk1 clk_a 0 pulse(0 {vdd} {tclk0} 1n 1n {tcyc/2 - 1n} {tcyc} 39)
+vclk1 clk_a 0 pulse(0 {vdd} {tclk0} 1n 1n {tcyc/2 - 1n} {tcyc} 34)
 vclk2 clk_src clk_a pulse(0 {vdd} {tclk2} 1n 1n {tcyc/2 - 1n} {tcyc} 32)
 rclk clk_src clk 100
 vstart start_src 0 pwl(0 0 {edge0 - tcyc/2} 0 {edge0 - tcyc/2 + 1n} {vdd}

@@ -90,11 +90,12 @@ wire loads, except where a row names its own run.
      - serious
      - Idle is SAMPLE low with every bottom plate and REFSEL on VREF, so the boost capacitor
        is recharged for as long as the converter idles.
-     - idle deck, row idle_wake (own); convert deck; logic bench once built
-     - Fixed in the controller. The idle deck stops a burst in the middle of a conversion,
-       gives two rising edges with START low, stops the clock for 10 ms while VIN moves from
-       0.215 V to 0.689 V, then judges two conversions: largest code error 1 LSB at tt,
-       ss_cold and ff_hot, and SAMPLE at 0 V through the idle (``signoff sim`` of the idle
-       bench at each corner, 2026-12-20, schematic). The plan's idle, with the switch on,
-       was not simulated. The check of SAMPLE while START is low in the logic bench is
-       pending with that bench.
+     - idle deck, rows idle_switch_open and idle_wake (own); convert deck; logic bench once built
+     - Fixed in the controller. The idle deck lets START fall in cycle 1 of a conversion,
+       with the switch on, gives two rising edges with START low, stops the clock for 10 ms
+       while VIN moves from 0.215 V to 0.689 V, then judges two conversions. SAMPLE falls
+       on the first edge that sees START low and reads 0.000 V through the idle; the
+       largest code error after it is 1 LSB at tt and ss_cold and 0 at ff_hot (``signoff
+       sim`` of the idle bench at each corner, 2026-12-20, schematic). The plan's idle,
+       with the switch on, was not simulated. The check of SAMPLE while START is low in
+       the logic bench is pending with that bench.

@@ -49,7 +49,8 @@ exist yet. Rows marked pending are listed in `signoff/pending` with their reason
 | Trim span (trim_span) | at least 15.5 LSB | 16.26 | 16.22 | 16.32 | met |
 | Ideal trim code of the untrimmed die (trim_window) | 2 to 29 | 15.02 to 17.36 | | | met |
 | Largest terminal-pair voltage in the bootstrap (soa, own) | 1.6 V | 1.436 | 1.420 | 1.440 | met |
-| Code error of the two conversions after a 10 ms idle with the clock stopped (idle_wake, own) | 4 LSB | 1 | 1 | 1 | met |
+| Code error of the two conversions after a 10 ms idle with the clock stopped (idle_wake, own) | 4 LSB | 1 | 1 | 0 | met |
+| Sampling switch control through that idle, entered from the tracking cycles (idle_switch_open, own) | 0.1 V | 0.000 | 0.000 | 0.000 | met |
 | Tap shift over four lower-half conversions (tap_kick, own) | 0.25 LSB | 0.116 | 0.072 | 0.204 | met |
 | HD2 of held values, 95 kHz sine (sampling_hd2_stretch, own stretch) | 89 uV | 4.1 | 10.8 | 4.5 | met |
 | Power at typical with the controller as gates (power) | 40 uW | | | | pending: the gate-level run stops on a clock edge |
@@ -97,9 +98,10 @@ While START is low the converter idles with the sampling switch open, every bott
 and REFSEL on VREF, so no node inside the bootstrap is left floating and its capacitor is held
 charged. The controller enters the idle on the first rising edge that sees START low, so
 the clock must give that edge before it stops; a clock stopped with START still high would
-leave the switch as it was. The idle deck (`benches/idle.sp`) stops a burst in the middle
-of a conversion, stops the clock for 10 ms while VIN moves across the range, and judges
-the two conversions that follow (row idle_wake).
+leave the switch as it was. The idle deck (`benches/idle.sp`) stops a burst in cycle 1 of
+a conversion, with the switch on, gives two rising edges with START low, stops the clock
+for 10 ms while VIN moves across the range, and judges the switch's control through the
+idle (row idle_switch_open) and the two conversions that follow (row idle_wake).
 
 ## Tools
 
