@@ -124,7 +124,7 @@ python3 -m pip install -r requirements.txt && make test    # the tests
 ```
 
 `make BENCH CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole
-sign-off, which took 14 to 17 minutes on 8 cores. CI (`.ci/run`) installs what it uses,
+sign-off, which took 28 minutes on 8 cores (CI on a fresh clone, 2026-12-20). CI (`.ci/run`) installs what it uses,
 runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the
 pending list.
 
