@@ -3,9 +3,8 @@ selsar idle: whole converter, first conversions after a 10 ms idle
 * two conversions and is stopped by START falling in cycle 1 of a third, with
 * the sampling switch on. The clock gives two more rising edges with START low
 * (the pins ask for one), then stops for 10 ms while VIN moves far from the
-* value left on the top plate. A controller that did not open the switch on
-* the first of those edges would be in cycle 3, with the switch on, when the
-* clock stops.
+* value left on the top plate. A controller that ignored START low would be in
+* cycle 3, with the switch on, when the clock stops.
 * The clock restarts two cycles before START, and the second burst's two
 * conversions are judged. With the switch open through the idle, the boost
 * capacitor is recharged and the first sample tracks the new input.
