@@ -74,7 +74,7 @@ def test_second_burst_is_judged_and_the_first_is_not(tmp_path, capsys):
     assert values["sample_idle_v"] == 0.0
 
 
-@pytest.mark.parametrize("codes", [[990, 402], [402 - 400 + 1000, 390]])
+@pytest.mark.parametrize("codes", [[990, 402], [1002, 390]])
 def test_worst_error_either_sign_and_order(tmp_path, capsys, codes):
     # -10 then +2, or +2 then -10: the worst is 10 either way
     second = ([middle(1000), middle(400)], codes)
