@@ -56,12 +56,9 @@ rstart start_src start 100
 .tran 5n {tstop} 0 50n uic
 
 .control
-save v(vin_src) v(clk) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-+ v(xdut.xcore.sample) v(xdut.xcore.top) v(xdut.xcore.tap)
+save v(xdut.xcore.top) v(xdut.xcore.tap)
 run
-linearize v(vin_src) v(clk) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.xcore.sample)
-set wr_singlescale
-set wr_vecnames
-wrdata convert.dat v(vin_src) v(clk) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.xcore.sample)
 .endc
+
+.include benches/converter_waves.inc
 .end

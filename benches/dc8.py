@@ -14,18 +14,14 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
     sr.write_spiceinit(folder)
     try:
-        typical = sr.typical_header(header)
-        ideal, parts = sr.midscale_trim(folder, typical, netlist)
+        ideal, parts = sr.midscale_trim(folder, sr.typical_header(header), netlist)
         trim = int(min(31, max(0, round(ideal))))
         print(f"typical midscale error {parts['error_v'] / sr.LSB:+.3f} LSB, ideal trim {ideal:.2f}, used {trim}")
 
         values = [0.2 + (code + 0.5) * sr.LSB for code in CODES]
-        deck = sr.converter_deck("dc8: eight DC conversions", header, netlist, values, trim)
-        sr.run_deck(folder, "dc8", deck, minutes=25)
-        rows = sr.codes(folder, len(values), vdd)
+        _, rows = sr.conversions(folder, header, netlist, values, trim)
         for vin, code, ideal_code in rows:
             print(f"vin {vin:.6f} V: code {code}, ideal {ideal_code}")
         endpoint = sr.endpoint_error([row[0] for row in rows], [row[1] for row in rows])

@@ -6,34 +6,16 @@ import sys
 from pathlib import Path
 
 import selsar_run as sr
+from sim import NOMINAL_TRIM
 
 GATES = sr.ROOT / "build" / "logic" / "sar_logic_gates.spice"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 INPUTS = [300, 800, 100]
-# the nominal die's typical trim code, as in the convert deck
-NOMINAL_TRIM = 16
 
 GATE_LOGIC = """\
 .include {kit_cells}
 .include {gates}
 .include {root}/spice/selsar_gates.spice
-"""
-
-# A shunt on every node let the controller alone, as gates, run through clock
-# edges where it had stopped with 'timestep too small'. The whole converter still
-# stops on a clock edge with it. 1 Tohm draws 1.2 pA at most, far below the figure.
-OPTIONS = ".options rshunt=1e12"
-
-MEASURES = """\
-let supply = -1e6*v(vdd)*i(vdd)
-let reference = -1e6*v(vref)*i(vref_src)
-* 1 uA flows into the pin, so its power in uW equals the pin voltage
-let bias = v(ibias)
-meas tran supply_uw avg supply from={start} to={stop}
-meas tran vref_uw avg reference from={start} to={stop}
-meas tran ibias_uw avg bias from={start} to={stop}
-let total = supply_uw + vref_uw + ibias_uw
-echo "total_uw = $&total"
 """
 
 
@@ -57,7 +39,6 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
     sr.write_spiceinit(folder)
     try:
         if not GATES.exists():
@@ -65,16 +46,9 @@ def main():
         (folder / "kit_cells.spice").write_text(kit_subset(netlist.read_text()))
         values = [0.2 + (code + 0.5) * sr.LSB for code in INPUTS]
 
-        # the first conversion follows the idle, so power is averaged over the others
-        start = sr.edge(1) + 14 * sr.PERIOD
-        stop = sr.edge(1) + 14 * sr.PERIOD * len(values)
         logic = GATE_LOGIC.format(kit_cells=folder / "kit_cells.spice", gates=GATES, root=sr.ROOT)
-        measures = MEASURES.format(start=f"{start:.6e}", stop=f"{stop:.6e}")
-        deck = sr.converter_deck("power: the controller as kit gates", header, netlist, values, NOMINAL_TRIM,
-                                 measures, "v(vdd) i(vdd) v(vref) i(vref_src) v(ibias)", logic, OPTIONS)
-        log = sr.run_deck(folder, "power", deck, minutes=25)
+        log, rows = sr.conversions(folder, header, netlist, values, NOMINAL_TRIM, deck="power", logic=logic)
         parts = {name: sr.measured(log, name) for name in ("supply_uw", "vref_uw", "ibias_uw", "total_uw")}
-        rows = sr.codes(folder, len(values), vdd)
     except (sr.RunError, sr.convert_post.WaveformError, KeyError, OSError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1

@@ -86,67 +86,23 @@ def measured(log, name):
     return float(match.group(1))
 
 
-def trim_sources(code):
-    if not 0 <= code <= 31:
+def trim_code(code):
+    if not (isinstance(code, int) and 0 <= code <= 31):
         raise RunError(f"trim code {code} out of range")
+    return code
+
+
+def trim_sources(code):
+    """Static trim pins as sources, for decks that have no trim parameter."""
     return "\n".join(
-        f"vtrim{bit} trim{bit} 0 {'{vdd}' if (code >> bit) & 1 else 0}" for bit in range(5)
+        f"vtrim{bit} trim{bit} 0 {'{vdd}' if (trim_code(code) >> bit) & 1 else 0}" for bit in range(5)
     )
 
-
-CONVERTER = """\
-* {title}
-{header}
-{options}
-.include {netlist}
-.include {root}/spice/selsar_core.spice
-{logic}
-.param tcyc={period}
-.param edge0={{2*tcyc}}
-{trim}
-{vin}
-rvin vin_src vin 1k
-vdd vdd 0 {{vdd}}
-vref_src vref_src 0 {{vref}}
-rvref vref_src vref 50
-iibias 0 ibias 1u
-vclk clk_src 0 pulse(0 {{vdd}} {{tcyc}} 1n 1n {{tcyc/2 - 1n}} {{tcyc}})
-rclk clk_src clk 100
-vstart start_src 0 pwl(0 0 {{edge0 - tcyc/2}} 0 {{edge0 - tcyc/2 + 1n}} {{vdd}})
-rstart start_src start 100
-{dut}
-xl9 l9 d9 vdd 0 sg13g2_buf_1
-xl8 l8 d8 vdd 0 sg13g2_buf_1
-xl7 l7 d7 vdd 0 sg13g2_buf_1
-xl6 l6 d6 vdd 0 sg13g2_buf_1
-xl5 l5 d5 vdd 0 sg13g2_buf_1
-xl4 l4 d4 vdd 0 sg13g2_buf_1
-xl3 l3 d3 vdd 0 sg13g2_buf_1
-xl2 l2 d2 vdd 0 sg13g2_buf_1
-xl1 l1 d1 vdd 0 sg13g2_buf_1
-xl0 l0 d0 vdd 0 sg13g2_buf_1
-xldone ldone done vdd 0 sg13g2_buf_1
-.tran 5n {stop} 0 50n
-.control
-save {saves}
-run
-{measures}
-linearize {columns}
-set wr_singlescale
-set wr_vecnames
-wrdata convert.dat {columns}
-.endc
-.end
-"""
 
 COSIM_LOGIC = """\
 .include {root}/spice/selsar_cosim.spice
 .model sar_logic_cosim d_cosim simulation="{root}/build/cosim/sar_cosim.so"
 """
-
-COSIM_DUT = """\
-xdut vin vref ibias clk start trim4 trim3 trim2 trim1 trim0
-+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 selsar"""
 
 
 def edge(index):
@@ -158,34 +114,52 @@ def input_source(values):
     """VIN one value a conversion, each moved 20 ns after the previous sampling instant."""
     points = [f"0 {values[0]:.7f}"]
     for number, value in enumerate(values[1:]):
-        move = edge(4) + number * 14 * PERIOD + 20e-9
-        points.append(f"{move:.6e} {values[number]:.7f} {move + 10e-9:.6e} {value:.7f}")
+        move = f"edge0 + {3 + 14 * number}*tcyc + 20n"
+        points.append(f"{{{move}}} {values[number]:.7f} {{{move} + 10n}} {value:.7f}")
     return "vin_src vin_src 0 pwl(" + "\n+ ".join(points) + ")"
 
 
-def converter_deck(title, header, netlist, values, trim, measures="", extra_saves="", logic=None, options=""):
-    """A whole-converter deck from the operating point, one conversion a value."""
-    stop = edge(1) + 14 * PERIOD * len(values) + PERIOD
-    columns = " ".join(["v(vin_src)", "v(clk)", "v(done)"] + [f"v(d{bit})" for bit in range(9, -1, -1)]
-                       + ["v(xdut.xcore.sample)"])
-    return CONVERTER.format(
-        title=title, header=header, options=options, netlist=netlist, root=ROOT,
-        logic=logic or COSIM_LOGIC.format(root=ROOT), dut=COSIM_DUT, period=f"{PERIOD:.9e}",
-        trim=trim_sources(trim), vin=input_source(values), stop=f"{stop:.6e}",
-        saves=columns + " " + extra_saves, measures=measures, columns=columns,
-    )
+def run_file(header, netlist, trim, values=(), logic=None):
+    """run.spice for a deck: the corner, the circuit, the trim code and VIN."""
+    lines = [header.rstrip(), f".include {netlist}"]
+    if values:
+        lines += [(logic or COSIM_LOGIC.format(root=ROOT)).rstrip(), f".param conversions={len(values)}",
+                  input_source(values)]
+    lines.append(f".param trim={trim_code(trim)}")
+    return "\n".join(lines) + "\n"
 
 
-def codes(folder, conversions, vdd):
+def run_bench_deck(folder, deck, run_text, name=None, minutes=15):
+    """Run benches/DECK.sp in folder with run_text as its run.spice; return the log."""
+    folder = Path(folder)
+    (folder / "run.spice").write_text(run_text)
+    text = (ROOT / "benches" / f"{deck}.sp").read_text()
+    return run_deck(folder, name or deck, text, minutes)
+
+
+def conversions(folder, header, netlist, values, trim, deck="conversions", logic=None, minutes=25):
+    """Run a whole-converter deck from the operating point; return its log and (vin, code, ideal) rows."""
+    log = run_bench_deck(folder, deck, run_file(header, netlist, trim, values, logic), minutes=minutes)
+    return log, codes(folder, len(values), header_vdd(header))
+
+
+def header_vdd(header):
+    match = re.search(r"^\.param vdd=(\S+)", header, re.MULTILINE)
+    if not match:
+        raise RunError("header has no vdd")
+    return float(match.group(1))
+
+
+def codes(folder, conversions_run, vdd):
     waves = convert_post.read_waveforms(Path(folder) / "convert.dat")
     _, _, rows = convert_post.decode(waves, vdd)
-    if len(rows) != conversions:
-        raise RunError(f"{len(rows)} conversions decoded, {conversions} expected")
+    if len(rows) != conversions_run:
+        raise RunError(f"{len(rows)} conversions decoded, {conversions_run} expected")
     return rows
 
 
-def midscale_trim(folder, header, netlist, trim=16):
-    """Ideal fractional trim code from one measured midscale error.
+def midscale_error(folder, header, netlist, trim=16):
+    """Midscale error of the die at code trim, from one conversion and the comparator's offsets.
 
     One lower-half conversion just below VREF is read at its last decision, when
     the kept bits and bit 0's trial are grounded (N units). The lower half's top
@@ -195,27 +169,23 @@ def midscale_trim(folder, header, netlist, trim=16):
     """
     # 6.5 LSB below VREF keeps a die with a few mV of comparator offset in the lower half
     vin = VREF - 6.5 * LSB
-    last = edge(14) - PERIOD / 2 - 5e-9
-    measures = "\n".join([
-        f"meas tran top_last find v(xdut.xcore.top) at={last:.6e}",
-        f"meas tran tap_last find v(xdut.xcore.tap) at={last:.6e}",
-        f"meas tran vref_pin find v(vref) at={last:.6e}",
-    ])
-    deck = converter_deck("midscale: one conversion near midscale", header, netlist, [vin], trim,
-                          measures, "v(xdut.xcore.top) v(xdut.xcore.tap) v(vref)")
-    log = run_deck(folder, "midscale", deck)
-    vdd = float(re.search(r"^\.param vdd=(\S+)", header, re.MULTILINE).group(1))
-    (_, code, _), = codes(folder, 1, vdd)
+    log, ((_, code, _),) = conversions(folder, header, netlist, [vin], trim, deck="midscale")
     if code >= 512:
         raise RunError(f"midscale conversion landed in the upper half (code {code})")
     grounded = code | 1
     residue = measured(log, "top_last") - measured(log, "tap_last")
     offset_upper, offset_lower = comparator_offsets(folder, header, netlist)
-    step = tap_step(folder, header, netlist, trim)
     transition = vin - (residue - offset_lower) + (511 - grounded) * LSB
     error = measured(log, "vref_pin") + offset_upper - transition - LSB
-    return trim + error / step, {"code": code, "residue_v": residue, "offset_upper_v": offset_upper,
-                                 "offset_lower_v": offset_lower, "step_v": step, "error_v": error}
+    return error, {"code": code, "residue_v": residue, "offset_upper_v": offset_upper,
+                   "offset_lower_v": offset_lower, "vref_v": measured(log, "vref_pin"), "transition_v": transition}
+
+
+def midscale_trim(folder, header, netlist, trim=16):
+    """Ideal fractional trim code from one measured midscale error: code used + error / step."""
+    error, parts = midscale_error(folder, header, netlist, trim)
+    step = tap_step(folder, header, netlist, trim)
+    return trim + error / step, dict(parts, error_v=error, step_v=step, trim=trim)
 
 
 OFFSET = """\
@@ -248,29 +218,12 @@ def comparator_offsets(folder, header, netlist):
     return values
 
 
-LADDER = """\
-* tap at one trim code
-{header}
-.include {netlist}
-vdd vdd 0 {{vdd}}
-vref vref 0 {{vref}}
-{trim}
-xladder vref tap trim4 trim3 trim2 trim1 trim0 vdd 0 trim_ladder
-.control
-op
-let tapv = v(tap)
-echo "tapv = $&tapv"
-.endc
-.end
-"""
-
-
 def tap_step(folder, header, netlist, trim):
     low, high = (trim, trim + 1) if trim < 31 else (trim - 1, trim)
     taps = []
     for code in (low, high):
-        log = run_deck(folder, f"tap{code}", LADDER.format(header=header, netlist=netlist, trim=trim_sources(code)))
-        taps.append(measured(log, "tapv"))
+        log = run_bench_deck(folder, "tap", run_file(header, netlist, code), name=f"tap{code}")
+        taps.append(measured(log, "tap_v"))
     step = taps[1] - taps[0]
     if not 0.2 * LSB < step < 2 * LSB:
         raise RunError(f"tap step {step:.3e} V is far from half an LSB")

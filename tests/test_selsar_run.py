@@ -77,10 +77,29 @@ def test_trim_sources_bits():
 
 
 def test_input_source_moves_after_each_sampling_instant():
-    text = sr.input_source([0.3, 0.6])
-    move = sr.edge(4) + 20e-9
-    assert f"{move:.6e} 0.3000000 {move + 10e-9:.6e} 0.6000000" in text
+    text = sr.input_source([0.3, 0.6, 0.45])
+    assert text.startswith("vin_src vin_src 0 pwl(0 0.3000000")
+    assert "{edge0 + 3*tcyc + 20n} 0.3000000 {edge0 + 3*tcyc + 20n + 10n} 0.6000000" in text
+    assert "{edge0 + 17*tcyc + 20n} 0.6000000 {edge0 + 17*tcyc + 20n + 10n} 0.4500000" in text
     assert sr.edge(4) == pytest.approx(5 * sr.PERIOD)
+
+
+def test_run_file_carries_corner_circuit_trim_and_inputs():
+    text = sr.run_file(HEADER, "/run/cells.spice", 22, [0.3, 0.6])
+    assert text.startswith(HEADER.rstrip())
+    assert ".include /run/cells.spice" in text and "sar_cosim.so" in text
+    assert ".param trim=22" in text and ".param conversions=2" in text and "vin_src" in text
+    ladder_only = sr.run_file(HEADER, "/run/cells.spice", 3)
+    assert "conversions" not in ladder_only and "vin_src" not in ladder_only
+    for bad in (32, -1, 15.5):
+        with pytest.raises(sr.RunError):
+            sr.run_file(HEADER, "/run/cells.spice", bad)
+
+
+def test_header_vdd_reads_the_corner_supply():
+    assert sr.header_vdd(HEADER) == pytest.approx(1.08)
+    with pytest.raises(sr.RunError):
+        sr.header_vdd(HEADER.replace(".param vdd=1.08\n", ""))
 
 
 def test_measured_reads_a_value_and_fails_without_one():
