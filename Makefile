@@ -3,14 +3,14 @@ SHELL := /bin/bash
 CONFIG := signoff/selsar.toml
 CORNER ?= tt
 NGSPICE_SCRIPTS := $(dir $(realpath $(shell command -v ngspice)))../share/ngspice/scripts
-BENCHES := convert idle dc8 midscale power comp_noise comp_headroom dac_settle droop ladder soa track
+BENCHES := convert idle dc8 midscale power comp_noise comp_headroom dac_settle droop ladder soa track tap_kick
 
-.PHONY: all cosim logic sim test signoff clean $(BENCHES)
+.PHONY: all cosim logic layout sim test signoff crossings clean $(BENCHES)
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-all: cosim logic
+all: cosim logic layout
 
 # controller compiled for d_cosim
 cosim: build/cosim/sar_cosim.so
@@ -36,20 +36,34 @@ build/logic/sar_logic_gates.spice: build/logic/sar_logic.json scripts/gates_to_s
 spice/cdac_array.spice: scripts/gen_cdac_array.py
 	python3 $<
 
-# one conversion run at typical, printing inputs and codes
-sim: cosim
-	signoff sim $(CONFIG) convert --corner tt
-	@grep '^vin ' build/signoff/selsar.sim.convert/spec/convert/tt/post.log
+# three conversions at typical from the operating point, printing inputs and codes
+sim: cosim layout
+	signoff sim $(CONFIG) sim --corner tt
+	@grep '^vin ' build/signoff/selsar.sim.sim/spec/sim/tt/command.log
 
 # one bench at one corner: make droop CORNER=ff_hot
-$(BENCHES): cosim logic
+$(BENCHES): cosim logic layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-test: cosim logic
+test: cosim logic layout
 	python3 -m pytest -q tests
 
-signoff: cosim logic
+signoff: cosim logic layout
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
+
+# block benches at the crossings of the specification's ranges, then their table
+# The run's verdict is kept so that a miss still gets into the table and still fails the target.
+crossings: cosim layout
+	signoff run signoff/crossings.toml; status=$$?; \
+	python3 scripts/crossings_table.py build/signoff/crossings -o doc/crossings.rst || exit 1; \
+	exit $$status
+
+# the drawn capacitor array, with the unit counts of its schematic
+layout: build/gds/cdac_array.gds
+
+build/gds/cdac_array.gds: layout/cdac_array.py scripts/gen_cdac_array.py
+	mkdir -p build/gds
+	python3 layout/cdac_array.py -o $@

@@ -21,6 +21,9 @@ xrefsel vref tap select ref vdd 0 refsel
 xwiretap tap 0 cparasitic c=10f
 xwireref ref 0 cparasitic c=5f
 
+* small-signal probe for the tap's Thevenin resistance and decoupling
+iprobe 0 tap dc 0 ac 1
+
 .control
 set num_threads=1
 op
@@ -78,6 +81,26 @@ echo "span_lsb = $&span"
 echo "tap_centre_v = $&tap_centre"
 echo "tap_code0_v = $tap_first"
 echo "tap_code31_v = $tap_last"
+
+* tap wake-up at code 16, from its admittance at 10 kHz
+alter vtrim4 dc = $high
+alter vtrim3 dc = 0
+alter vtrim2 dc = 0
+alter vtrim1 dc = 0
+alter vtrim0 dc = 0
+op
+set tap_mid = $&v(tap)
+ac lin 1 10k 10k
+let admittance = 1 / v(tap)
+let resistance = 1 / real(admittance)
+let decoupling = imag(admittance) / (2 * pi * 10e3)
+let wake = resistance * decoupling * ln($tap_mid / (0.25 * 488.28125e-6))
+let resistance_kohm = resistance / 1e3
+let decoupling_pf = decoupling * 1e12
+let wake_us = wake * 1e6
+echo "tap_resistance_kohm = $&resistance_kohm"
+echo "tap_decoupling_pf = $&decoupling_pf"
+echo "tap_wake_us = $&wake_us"
 .endc
 
 .end

@@ -13,11 +13,12 @@ BRACKET_LSB = 0.125
 def bracket_check(folder, header, netlist, trim, error, parts):
     """Two pairs of conversions astride the predicted 510/511 and 511/512 transitions.
 
-    The lower transition sits at VREF + os_upper - w - error and the upper at
-    VREF + os_upper. Each pair must give the codes either side, which places both
-    within BRACKET_LSB and so the computed error within twice that.
+    On the held top plate the lower transition sits at VREF + os_upper - w - error
+    and the upper at VREF + os_upper, and the switch's turn-off step moves both onto
+    VIN. Each pair must give the codes either side, which places both within
+    BRACKET_LSB and so the computed error within twice that.
     """
-    upper = parts["vref_v"] + parts["offset_upper_v"]
+    upper = parts["vref_v"] + parts["offset_upper_v"] + parts["pedestal_v"]
     lower = upper - sr.LSB - error
     step = BRACKET_LSB * sr.LSB
     values = [lower - step, lower + step, upper - step, upper + step]
@@ -41,12 +42,14 @@ def main():
         print(f"typical: midscale error {parts['error_v'] / sr.LSB:+.3f} LSB at code 16, "
               f"offsets {parts['offset_upper_v'] * 1e3:+.3f} and {parts['offset_lower_v'] * 1e3:+.3f} mV")
 
-        if header == sr.typical_header(header) and trim == parts["trim"]:
-            error, held = parts["error_v"], parts
+        if header == sr.typical_header(header):
+            # At typical the die is the one just measured, so its error moves by the measured step.
+            error, held = parts["error_v"] - (trim - parts["trim"]) * parts["step_v"], parts
         else:
             error, held = sr.midscale_error(folder, header, netlist, trim)
         print(f"corner: midscale error {error / sr.LSB:+.3f} LSB at code {trim}, "
-              f"offsets {held['offset_upper_v'] * 1e3:+.3f} and {held['offset_lower_v'] * 1e3:+.3f} mV")
+              f"offsets {held['offset_upper_v'] * 1e3:+.3f} and {held['offset_lower_v'] * 1e3:+.3f} mV, "
+              f"switch step {held['pedestal_v'] / sr.LSB:+.3f} LSB")
         agreed = bracket_check(folder, header, netlist, trim, error, held) if check else None
     except (sr.RunError, sr.convert_post.WaveformError, KeyError) as error:
         print(f"midscale: {error}", file=sys.stderr)

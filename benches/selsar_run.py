@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 import convert_post
+import thresholds
 
 ROOT = Path(__file__).resolve().parents[1]
 LSB = 0.5 / 1024
@@ -159,13 +160,15 @@ def codes(folder, conversions_run, vdd):
 
 
 def midscale_error(folder, header, netlist, trim=16):
-    """Midscale error of the die at code trim, from one conversion and the comparator's offsets.
+    """Midscale error of the die at code trim, from one conversion and the comparator's thresholds.
 
-    One lower-half conversion just below VREF is read at its last decision, when
-    the kept bits and bit 0's trial are grounded (N units). The lower half's top
-    transition then lies at T = VIN - (TOP - TAP - os_lower) + (511 - N) w, and the
-    upper half starts at VREF + os_upper, so the midscale error is
-    VREF + os_upper - T - w. TOP and TAP carry every kick of the reference switch.
+    One lower-half conversion just below VREF is read twice on the top plate: as
+    held at the MSB decision (H) and at the last decision (L), when the kept bits
+    and bit 0's trial are grounded (N units). Referred to the held top plate, the
+    lower half's top transition lies at T = H - (L - TAP - os_lower) + (511 - N) w
+    and the upper half starts at VREF + os_upper, so the midscale error is
+    VREF + os_upper - T - w. L and TAP carry every kick of the reference switch.
+    The switch's turn-off step (VIN - H) moves both transitions alike.
     """
     # 6.5 LSB below VREF keeps a die with a few mV of comparator offset in the lower half
     vin = VREF - 6.5 * LSB
@@ -173,12 +176,14 @@ def midscale_error(folder, header, netlist, trim=16):
     if code >= 512:
         raise RunError(f"midscale conversion landed in the upper half (code {code})")
     grounded = code | 1
+    held = measured(log, "top_held")
     residue = measured(log, "top_last") - measured(log, "tap_last")
-    offset_upper, offset_lower = comparator_offsets(folder, header, netlist)
-    transition = vin - (residue - offset_lower) + (511 - grounded) * LSB
+    offset_upper, offset_lower = thresholds.thresholds(folder, header, netlist, trim)
+    transition = held - (residue - offset_lower) + (511 - grounded) * LSB
     error = measured(log, "vref_pin") + offset_upper - transition - LSB
     return error, {"code": code, "residue_v": residue, "offset_upper_v": offset_upper,
-                   "offset_lower_v": offset_lower, "vref_v": measured(log, "vref_pin"), "transition_v": transition}
+                   "offset_lower_v": offset_lower, "vref_v": measured(log, "vref_pin"),
+                   "transition_v": transition, "pedestal_v": vin - held}
 
 
 def midscale_trim(folder, header, netlist, trim=16):
@@ -186,36 +191,6 @@ def midscale_trim(folder, header, netlist, trim=16):
     error, parts = midscale_error(folder, header, netlist, trim)
     step = tap_step(folder, header, netlist, trim)
     return trim + error / step, dict(parts, error_v=error, step_v=step, trim=trim)
-
-
-OFFSET = """\
-* comparator offset at two common modes
-{header}
-.include {netlist}
-vdd vdd 0 {{vdd}}
-iibias 0 ibias 1u
-xbias ibias vbp vdd 0 bias
-vclk clk 0 {{vdd}}
-vcm cm 0 {cm}
-vdiff top cm 0
-vref_in ref cm 0
-xcomp top ref clk comp vbp vdd 0 comparator
-.control
-dc vdiff -0.02 0.02 0.0005
-let split = v(xcomp.pout) - v(xcomp.nout)
-meas dc offset when split=0
-.endc
-.end
-"""
-
-
-def comparator_offsets(folder, header, netlist):
-    """Preamp input offsets (top minus ref at the output balance) at 0.45 V and 0.2 V."""
-    values = []
-    for name, cm in (("offset_upper", VREF), ("offset_lower", VREF - 0.25)):
-        log = run_deck(folder, name, OFFSET.format(header=header, netlist=netlist, cm=cm))
-        values.append(measured(log, "offset"))
-    return values
 
 
 def tap_step(folder, header, netlist, trim):

@@ -30,9 +30,11 @@ wire loads, except where a row names its own run.
      - Trim steps of exactly 0.5 LSB leave the span on its 15.5 LSB floor, and segment
        heads pull it below at ss_cold.
      - serious
-     - Segments of 316 ohm, 2 um wide, step 0.52 LSB, bottom resistor re-sized for code 15.5.
-     - ladder deck
-     - Met. Step 0.522 to 0.528 LSB, span 16.22 to 16.32 LSB, 0.97 uA at most (ff_hot, the reference precharge divider included).
+     - Segments of 338 ohm, 2 um wide, step 0.52 LSB, bottom resistor re-sized for code 15.5,
+       every resistor 7% longer than the first cut for the current margin (FC-4).
+     - ladder deck at the locked corners and every crossing
+     - Met. Step 0.515 to 0.535 LSB, span 16.01 to 16.56 LSB, 0.933 uA at most over the
+       locked corners and crossings (the reference precharge divider included).
    * - DR-3
      - At ff_hot the boosted gate nears 2.0 V, which puts 2 V across the switch's gate and
        bulk on a VSS bulk.
@@ -47,7 +49,8 @@ wire loads, except where a row names its own run.
      - serious
      - Switch at L = 0.13 um. Both worst hold states are simulated.
      - droop deck
-     - Met at 0.149 LSB at most. At tt and ss_cold the figure is a numerical floor of the kit MIM array (see failures), at ff_hot 0.25 nA of off leakage gives 0.125 LSB.
+     - Met. Off current and VIN coupling over 11 cycles give 0.001 LSB at tt and 0.116 LSB
+       at ff_hot (FC-5).
    * - DR-5
      - A 7 uA tail with a 20 MHz pole and no budget for refsel or the latch gives 127 to
        141 uV of comparator noise.
@@ -68,8 +71,9 @@ wire loads, except where a row names its own run.
        255/256.
      - minor
      - One cap_cmim per unit, no m, in a generated netlist.
-     - dc8 bench; extracted weights once the array is drawn
-     - Built as planned. The drawn array is not done yet.
+     - dc8 bench on the extracted array; array_weights row of cdac_array.toml
+     - Met. The drawn array is extracted and simulated in every whole-converter bench, and
+       its worst bit-weight error is 0.015 LSB (array_weights).
    * - DR-8
      - A trim search that wakes the tap at every step costs about 22 minutes a corner.
      - minor

@@ -58,12 +58,12 @@ Operating point with the whole array on a floating top plate
   zero with ``uic``, because its supplies rise from 0 V anyway.
 
 False droop from the MIM units' series resistance
-  Each kit cap_cmim carries a 55 mohm series resistor. With 914 of them on the floating top
-  plate the linear solve leaves a drift that changes with the time step and the solver: at
-  tt, case 2 of the droop deck read 0.146 LSB with the default solver and 0.047 LSB with KLU
-  for 0.26 pA of leakage, and under 0.002 LSB with ideal unit capacitors. The deck runs at
-  a 0.2 ns step, and its figure is a bound rather than a leakage measurement at tt and
-  ss_cold. At ff_hot the off leakage (0.25 nA) alone gives 0.11 LSB over 11 cycles.
+  With 914 kit MIM units on the floating top plate, the droop deck's drift of the top
+  plate followed the solver (0.146 LSB at tt by default, 0.047 LSB with KLU) while the
+  switch leaked 2.5 pA. The deck now adds up the charge into two open switches with TOP
+  pinned (the off current over 11 cycles and VIN's coupled step) and divides it by the
+  array capacitance measured in the same run. That gives 0.0011 LSB at tt and 0.116 LSB
+  at ff_hot, and two solver settings agree within 0.1% (droop deck, 2026-12-20).
 
 Reference-input charge moved the tap
   When REFSEL moved the preamplifier's reference input from VREF to the tap, the 48 um
@@ -129,3 +129,78 @@ Gate-level power run stops on a clock edge
   has been found as the cause. The same deck with the controller cosimulated runs through
   with and without the shunt, and reads 22.21 uW at the VDD, VREF and IBIAS pins. The
   cause is not found; this stays open, and the power row is pending.
+
+Dummy ring opened by an offset seam
+  The dummy ring's Metal5 was first merged into one polygon and then shrunk. Its keyhole
+  seam opened into a 0.65 um gap, which Magic extracted as a floating net. The ring's
+  squares are now offset together with their union, so no seam is left.
+
+Dummy tie landed under active units
+  The via that ties the dummy ring to vss was placed below the lowest Cfix unit of each
+  column, which in some columns sits above units of other bits. LVS reported b5 to b8
+  shorted to vss. The tie now goes below the lowest unit of any net in the column.
+
+Bit weights pulled by the bottom-plate tracks
+  The first extracted array had bit-weight errors up to 0.09 LSB (array_weights, tt). The
+  top-plate sheet saw the Metal3 bottom-plate tracks through the gaps between plates, which
+  made the small bits heavy through the row gaps and bit 8, on the outer track, 0.13 LSB
+  heavy along the column gaps. Grounded Metal4 shields under both sets of gaps, and a
+  track pitch narrowed from 0.48 um to 0.45 um so the column shield covers the whole gap,
+  brought the worst error to 0.015 LSB.
+
+Preamplifier headroom in the 0.2 V mode
+  With the pair's well on the tail, the tail sat one VSG above 0.2 V, while the rppd
+  loads' output common mode rose with res wcs and 85 C. At ff, 1.32 V, 85 C, res wcs the
+  pair was left with 65 mV of VSD and gain_low fell to 2.2. The well is now on VDD, and
+  the body effect lifts the tail by about 100 mV in the 0.2 V mode only, so gain_low
+  stays within 13% of the 0.45 V mode's gain at every crossing (comp_headroom).
+
+StrongARM noise integrated over 58 ps
+  Estimated from .noise over the simulated integration window, the first StrongARM's
+  input pair integrated on its own drain capacitance for 58 ps, which came to about
+  0.9 mV at its input and 124 to 144 uV at the comparator input at 85 C. About 180 fF
+  at x1 and x2 lengthens the integration to 0.6 to 3 ns and brings the term to 27 to
+  41 uV (comp_noise).
+
+Hysteresis from a balanced second stage
+  With a slow integration and a current-starved latch tail (1 um / 0.5 um), and also
+  with the first second stage, the StrongARM settled to a stable balance near mid rail
+  within about 100 uV of its threshold, and the SR latch kept the previous decision.
+  The clocked thresholds showed 80 uV of hysteresis at tt and 145 uV at ff, res wcs,
+  85 C. A strong tail, with the cross-coupled NMOS three times the PMOS width, makes it
+  regenerate, and 17 to 50 uV of memory is left.
+
+Threshold transients stopped near balance
+  A StrongARM decision within a few uV of balance occasionally stopped a threshold
+  transient with 'timestep too small' on ref or vref. The threshold deck reruns such a
+  trial with a 1 ns step and logs the retry, and the bench accepts only stops that are
+  matched one for one by a logged retry.
+
+Ladder current at rppd's cold end
+  rppd is lowest at res bcs and -40 C, where the ladder and refsel's precharge divider
+  drew 0.9925 uA against the 1 uA row. Every ladder resistor is now 7% longer, which
+  keeps step, span and the tap's centre, for 0.933 uA at that corner (ladder deck at
+  ff, 1.32 V, -40 C, res bcs).
+
+Wider tap-tree switches shifted the tap when hot
+  Widening the tap tree's NMOS from 0.3 um to 1 um cut tap_kick by only 2% at ff, res
+  wcs, 85 C, and moved the tap's DC by 0.4 mV there. The tree stays at 0.3 um.
+
+Bottom-plate settling run stopped at ss, 1.08 V, 85 C
+  The dac_settle deck stopped with 'timestep too small' in the bootstrap's isolation
+  diode at bit 7's decision, at that crossing only. A 1 Tohm shunt on every node, as in
+  the power and threshold decks, lets it through (81.7 ns there), and draws too little
+  current to move the settling.
+
+Tap shift at the res wcs, 85 C crossings (open)
+  The tap_kick deck reads 0.279 LSB at ff, 1.32 V, 85 C, res and cap wcs and 0.255 LSB
+  at 1.08 V against the 0.25 LSB row, where the tap's Thevenin resistance is highest
+  (crossings run, 2026-12-20). The tap steps down by about 80 uV when REFSEL first
+  leaves it, before the first conversion, and each lower-half conversion lowers it by
+  about 25 uV more, about 1 fC taken from the tap's 42 pF each time. Three attempts
+  were run at that corner, each once: tap-tree switches widened from 0.3 um to 1 um
+  (2% less shift, and the tap's DC moved by 0.4 mV), the tap gate's NMOS halved to
+  0.5 um (0.319 LSB), and a half-size dummy NMOS on the tap, driven by the complement
+  of the tap gate (0.288 LSB). None reached the row, and the last two show that the
+  tap gate's own channel charge is not the cause. The row stays pending. The locked
+  corners meet the same row of selsar.toml.

@@ -1,4 +1,4 @@
-* selsar_core: analog blocks, interface cells and estimated wire loads
+* selsar_core: analog blocks, interface cells and estimated wire loads between them
 * The logic sits outside this level (lg_* nets), so the same core serves the
 * cosimulated controller and its synthesised gates.
 .subckt selsar_core vin vref ibias clk start trim4 trim3 trim2 trim1 trim0
@@ -56,19 +56,12 @@ xd0 d0 lg_d0 vdd vss sg13g2_buf_2
 xdone done lg_done vdd vss sg13g2_buf_2
 
 * estimated wire loads
-* The top-plate route runs over the whole array, so it gets the largest share.
-xwtop top vss cparasitic c=120f
+* The array's own wiring comes from its extraction. Only the routes between
+* blocks are estimated here: the top plate from the array's edge to the switch
+* and comparator, and the pins.
+xwtop top vss cparasitic c=20f
 xwvin vin vss cparasitic c=40f
 xwvref vref vss cparasitic c=150f
-xwb8 b8 vss cparasitic c=60f
-xwb7 b7 vss cparasitic c=35f
-xwb6 b6 vss cparasitic c=20f
-xwb5 b5 vss cparasitic c=12f
-xwb4 b4 vss cparasitic c=8f
-xwb3 b3 vss cparasitic c=6f
-xwb2 b2 vss cparasitic c=5f
-xwb1 b1 vss cparasitic c=5f
-xwb0 b0 vss cparasitic c=5f
 xwref ref vss cparasitic c=5f
 xwtap tap vss cparasitic c=10f
 xwvbp vbp vss cparasitic c=10f

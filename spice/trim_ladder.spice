@@ -2,66 +2,68 @@
 
 .subckt trim_ladder vref tap trim4 trim3 trim2 trim1 trim0 vdd vss
 
-* top resistor, 10 units of 30.6 kohm
-* Units are 0.5 um wide to keep 550 kohm short. Their heads are 0.5% of a unit, so top and bottom track.
-XRT0 vref top0 vss rppd w=0.5u l=60u
-XRT1 top0 top1 vss rppd w=0.5u l=60u
-XRT2 top1 top2 vss rppd w=0.5u l=60u
-XRT3 top2 top3 vss rppd w=0.5u l=60u
-XRT4 top3 top4 vss rppd w=0.5u l=60u
-XRT5 top4 top5 vss rppd w=0.5u l=60u
-XRT6 top5 top6 vss rppd w=0.5u l=60u
-XRT7 top6 top7 vss rppd w=0.5u l=60u
-XRT8 top7 top8 vss rppd w=0.5u l=60u
-XRT9 top8 n31 vss rppd w=0.5u l=60u
+* top resistor, 10 units of 32.7 kohm
+* Units are 0.5 um wide to keep 595 kohm short. Their heads are 0.4% of a unit, so top and bottom track.
+* rppd is lowest at res bcs and -40 C, where the ladder and refsel's precharge divider together
+* draw 0.93 uA from VREF. That leaves margin under the 1 uA row.
+XRT0 vref top0 vss rppd w=0.5u l=64.22u
+XRT1 top0 top1 vss rppd w=0.5u l=64.22u
+XRT2 top1 top2 vss rppd w=0.5u l=64.22u
+XRT3 top2 top3 vss rppd w=0.5u l=64.22u
+XRT4 top3 top4 vss rppd w=0.5u l=64.22u
+XRT5 top4 top5 vss rppd w=0.5u l=64.22u
+XRT6 top5 top6 vss rppd w=0.5u l=64.22u
+XRT7 top6 top7 vss rppd w=0.5u l=64.22u
+XRT8 top7 top8 vss rppd w=0.5u l=64.22u
+XRT9 top8 n31 vss rppd w=0.5u l=64.22u
 
-* trim segments, 316 ohm each with heads
-* Segments are 2 um wide, so the heads (35 ohm, with their own tempco) stay 11% of a step
+* trim segments, 338 ohm each with heads
+* Segments are 2 um wide, so the heads (35 ohm, with their own tempco) stay 10% of a step
 * and the span holds at both res corners.
-XRS30 n31 n30 vss rppd w=2u l=2.18u
-XRS29 n30 n29 vss rppd w=2u l=2.18u
-XRS28 n29 n28 vss rppd w=2u l=2.18u
-XRS27 n28 n27 vss rppd w=2u l=2.18u
-XRS26 n27 n26 vss rppd w=2u l=2.18u
-XRS25 n26 n25 vss rppd w=2u l=2.18u
-XRS24 n25 n24 vss rppd w=2u l=2.18u
-XRS23 n24 n23 vss rppd w=2u l=2.18u
-XRS22 n23 n22 vss rppd w=2u l=2.18u
-XRS21 n22 n21 vss rppd w=2u l=2.18u
-XRS20 n21 n20 vss rppd w=2u l=2.18u
-XRS19 n20 n19 vss rppd w=2u l=2.18u
-XRS18 n19 n18 vss rppd w=2u l=2.18u
-XRS17 n18 n17 vss rppd w=2u l=2.18u
-XRS16 n17 n16 vss rppd w=2u l=2.18u
-XRS15 n16 n15 vss rppd w=2u l=2.18u
-XRS14 n15 n14 vss rppd w=2u l=2.18u
-XRS13 n14 n13 vss rppd w=2u l=2.18u
-XRS12 n13 n12 vss rppd w=2u l=2.18u
-XRS11 n12 n11 vss rppd w=2u l=2.18u
-XRS10 n11 n10 vss rppd w=2u l=2.18u
-XRS9 n10 n9 vss rppd w=2u l=2.18u
-XRS8 n9 n8 vss rppd w=2u l=2.18u
-XRS7 n8 n7 vss rppd w=2u l=2.18u
-XRS6 n7 n6 vss rppd w=2u l=2.18u
-XRS5 n6 n5 vss rppd w=2u l=2.18u
-XRS4 n5 n4 vss rppd w=2u l=2.18u
-XRS3 n4 n3 vss rppd w=2u l=2.18u
-XRS2 n3 n2 vss rppd w=2u l=2.18u
-XRS1 n2 n1 vss rppd w=2u l=2.18u
-XRS0 n1 n0 vss rppd w=2u l=2.18u
+XRS30 n31 n30 vss rppd w=2u l=2.35u
+XRS29 n30 n29 vss rppd w=2u l=2.35u
+XRS28 n29 n28 vss rppd w=2u l=2.35u
+XRS27 n28 n27 vss rppd w=2u l=2.35u
+XRS26 n27 n26 vss rppd w=2u l=2.35u
+XRS25 n26 n25 vss rppd w=2u l=2.35u
+XRS24 n25 n24 vss rppd w=2u l=2.35u
+XRS23 n24 n23 vss rppd w=2u l=2.35u
+XRS22 n23 n22 vss rppd w=2u l=2.35u
+XRS21 n22 n21 vss rppd w=2u l=2.35u
+XRS20 n21 n20 vss rppd w=2u l=2.35u
+XRS19 n20 n19 vss rppd w=2u l=2.35u
+XRS18 n19 n18 vss rppd w=2u l=2.35u
+XRS17 n18 n17 vss rppd w=2u l=2.35u
+XRS16 n17 n16 vss rppd w=2u l=2.35u
+XRS15 n16 n15 vss rppd w=2u l=2.35u
+XRS14 n15 n14 vss rppd w=2u l=2.35u
+XRS13 n14 n13 vss rppd w=2u l=2.35u
+XRS12 n13 n12 vss rppd w=2u l=2.35u
+XRS11 n12 n11 vss rppd w=2u l=2.35u
+XRS10 n11 n10 vss rppd w=2u l=2.35u
+XRS9 n10 n9 vss rppd w=2u l=2.35u
+XRS8 n9 n8 vss rppd w=2u l=2.35u
+XRS7 n8 n7 vss rppd w=2u l=2.35u
+XRS6 n7 n6 vss rppd w=2u l=2.35u
+XRS5 n6 n5 vss rppd w=2u l=2.35u
+XRS4 n5 n4 vss rppd w=2u l=2.35u
+XRS3 n4 n3 vss rppd w=2u l=2.35u
+XRS2 n3 n2 vss rppd w=2u l=2.35u
+XRS1 n2 n1 vss rppd w=2u l=2.35u
+XRS0 n1 n0 vss rppd w=2u l=2.35u
 
-* bottom resistor, 8 units of 30.0 kohm
-* Units are 1.1 um shorter than the top ones. That puts the nominal die's ideal trim
+* bottom resistor, 8 units of 32.1 kohm
+* Units are 1.2 um shorter than the top ones. That puts the nominal die's ideal trim
 * code near 15.5 with the offsets of the reference switch and comparator included,
 * which hold the ideal tap about 1.6 mV under VREF - 0.25 V.
-XRB0 n0 bottom0 vss rppd w=0.5u l=58.9u
-XRB1 bottom0 bottom1 vss rppd w=0.5u l=58.9u
-XRB2 bottom1 bottom2 vss rppd w=0.5u l=58.9u
-XRB3 bottom2 bottom3 vss rppd w=0.5u l=58.9u
-XRB4 bottom3 bottom4 vss rppd w=0.5u l=58.9u
-XRB5 bottom4 bottom5 vss rppd w=0.5u l=58.9u
-XRB6 bottom5 bottom6 vss rppd w=0.5u l=58.9u
-XRB7 bottom6 vss vss rppd w=0.5u l=58.9u
+XRB0 n0 bottom0 vss rppd w=0.5u l=63.04u
+XRB1 bottom0 bottom1 vss rppd w=0.5u l=63.04u
+XRB2 bottom1 bottom2 vss rppd w=0.5u l=63.04u
+XRB3 bottom2 bottom3 vss rppd w=0.5u l=63.04u
+XRB4 bottom3 bottom4 vss rppd w=0.5u l=63.04u
+XRB5 bottom4 bottom5 vss rppd w=0.5u l=63.04u
+XRB6 bottom5 bottom6 vss rppd w=0.5u l=63.04u
+XRB7 bottom6 vss vss rppd w=0.5u l=63.04u
 
 * trim complements, static, minimum size
 XMN0 trim0_b trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u
