@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """dc8: trim at typical, then eight DC conversions at the corner and their endpoint line."""
-import os
 import sys
-from pathlib import Path
 
 import selsar_run as sr
 
@@ -11,10 +9,7 @@ CODES = [4, 150, 300, 505, 518, 700, 870, 1019]
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    sr.write_spiceinit(folder)
+    folder, header, netlist = sr.bench_inputs()
     try:
         ideal, parts = sr.midscale_trim(folder, sr.typical_header(header), netlist)
         trim = int(min(31, max(0, round(ideal))))

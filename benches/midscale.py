@@ -2,7 +2,6 @@
 """midscale: the die's ideal trim code at typical, then its midscale error at the corner with that code."""
 import os
 import sys
-from pathlib import Path
 
 import selsar_run as sr
 
@@ -31,11 +30,8 @@ def bracket_check(folder, header, netlist, trim, error, parts):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder, header, netlist = sr.bench_inputs()
     check = os.environ.get("SELSAR_MIDSCALE_CHECK") == "1"
-    sr.write_spiceinit(folder)
     try:
         ideal, parts = sr.midscale_trim(folder, sr.typical_header(header), netlist)
         trim = int(min(31, max(0, round(ideal))))

@@ -36,14 +36,11 @@ def kit_subset(netlist_text):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    sr.write_spiceinit(folder)
+    folder, header, netlist = sr.bench_inputs()
     try:
         if not GATES.exists():
             raise sr.RunError(f"{GATES} is missing; run make logic")
-        (folder / "kit_cells.spice").write_text(kit_subset(netlist.read_text()))
+        (folder / "kit_cells.spice").write_text(kit_subset(Path(netlist).read_text()))
         values = [0.2 + (code + 0.5) * sr.LSB for code in INPUTS]
 
         logic = GATE_LOGIC.format(kit_cells=folder / "kit_cells.spice", gates=GATES, root=sr.ROOT)

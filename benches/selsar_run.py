@@ -48,6 +48,15 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def bench_inputs():
+    """A command bench's run folder, its corner's model header and its cells' netlist."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    write_spiceinit(folder)
+    return folder, header, netlist
+
+
 def failures(log):
     """Log lines that void a run; a stepping method that gives way to the next is not one."""
     return [

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """sim: three conversions from the operating point with the nominal trim, printing inputs and codes."""
-import os
 import sys
-from pathlib import Path
 
 import selsar_run as sr
 
@@ -12,10 +10,7 @@ NOMINAL_TRIM = 16
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    sr.write_spiceinit(folder)
+    folder, header, netlist = sr.bench_inputs()
     values = [0.2 + (code + 0.5) * sr.LSB for code in CODES]
     try:
         _, rows = sr.conversions(folder, header, netlist, values, NOMINAL_TRIM)

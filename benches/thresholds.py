@@ -7,9 +7,7 @@ second falling edge follows a decision of known sign, as in a conversion. A bise
 in ngspice's control loop then walks the candidate onto the flip for each mode and
 each prior sign, and we report the mean of the two signs.
 """
-import os
 import re
-import sys
 from pathlib import Path
 
 import selsar_run as sr
@@ -257,25 +255,3 @@ def thresholds(folder, header, netlist, trim=16):
     """(upper_v, lower_v): whole-comparator thresholds with REFSEL high and low."""
     upper, lower, _ = summarize(run(folder, deck(header, netlist, trim)))
     return upper, lower
-
-
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    sr.write_spiceinit(folder)
-    try:
-        upper, lower, parts = summarize(run(folder, deck(header, netlist)))
-    except (sr.RunError, KeyError) as error:
-        print(f"thresholds: {error}", file=sys.stderr)
-        return 1
-    for name, value in parts.items():
-        label = name.replace("+", "_after_high").replace("-", "_after_low")
-        print(f"threshold_{label}_uv = {value * 1e6:.2f}")
-    print(f"threshold_upper_uv = {upper * 1e6:.2f}")
-    print(f"threshold_lower_uv = {lower * 1e6:.2f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -34,7 +34,8 @@ wire loads, except where a row names its own run.
        every resistor 7% longer than the first cut for the current margin (FC-4).
      - ladder deck at the locked corners and every crossing
      - Met. Step 0.515 to 0.535 LSB, span 16.01 to 16.56 LSB, 0.933 uA at most over the
-       locked corners and crossings (the reference precharge divider included).
+       locked corners and crossings (the reference precharge divider included; ladder
+       deck, 2026-12-20, schematic).
    * - DR-3
      - At ff_hot the boosted gate nears 2.0 V, which puts 2 V across the switch's gate and
        bulk on a VSS bulk.
@@ -50,7 +51,7 @@ wire loads, except where a row names its own run.
      - Switch at L = 0.13 um. Both worst hold states are simulated.
      - droop deck
      - Met. Off current and VIN coupling over 11 cycles give 0.001 LSB at tt and 0.116 LSB
-       at ff_hot (FC-5).
+       at ff_hot (FC-5; droop deck, 2026-12-20, extracted array).
    * - DR-5
      - A 7 uA tail with a 20 MHz pole and no budget for refsel or the latch gives 127 to
        141 uV of comparator noise.
@@ -73,7 +74,8 @@ wire loads, except where a row names its own run.
      - One cap_cmim per unit, no m, in a generated netlist.
      - dc8 bench on the extracted array; array_weights row of cdac_array.toml
      - Met. The drawn array is extracted and simulated in every whole-converter bench, and
-       its worst bit-weight error is 0.015 LSB (array_weights).
+       its worst bit-weight error is 0.017 LSB (array_weights of cdac_array.toml, 2026-12-20,
+       extracted).
    * - DR-8
      - A trim search that wakes the tap at every step costs about 22 minutes a corner.
      - minor
@@ -103,3 +105,98 @@ wire loads, except where a row names its own run.
        sim`` of the idle bench at each corner, 2026-12-20, schematic). The plan's idle,
        with the switch on, was not simulated. The check of SAMPLE while START is low in
        the logic bench is pending with that bench.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed after it landed, by reading its netlists, benches and
+results and by running short block benches at crossings of the specification's ranges
+that the locked corners never visit. The table keeps each finding with the fix as built.
+Figures name their run. All runs are on the schematic with the drawn array extracted
+(capacitance only), unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+     - Status
+   * - FC-1
+     - In the 0.2 V mode the preamplifier's tail sat one VSG above 0.2 V while the rppd
+       loads' output common mode rose with res wcs and 85 C. At ff, 1.32 V, 85 C, res
+       wcs the pair had 65 mV of VSD, gain_low fell to 2.15 and comp_noise read 204.5 uV.
+     - serious
+     - The pair's well is on VDD. The body effect lifts the tail by about 100 mV in the
+       0.2 V mode, and little at ss_cold, where the source sits near VDD.
+     - comp_headroom and comp_noise at the locked corners; rows x_gain_ratio,
+       x_comparator_noise and x_tail_headroom at every crossing (crossings.toml)
+     - Met. Over the 11 crossings gain_low / gain is 0.870 to 0.997, the pair keeps 156
+       to 396 mV of VSD in the 0.2 V mode, noise at 85 C is 80.6 to 93.4 uV and the tail
+       keeps at least 160 mV (signoff run of crossings.toml, 2026-12-20 11:51).
+   * - FC-2
+     - The StrongARM's share of the noise was a constant 0.3 mV rms divided by the
+       preamplifier gain, which no run had produced.
+     - serious
+     - comp_noise takes the latch term from .noise of the StrongARM's input pair at its
+       integration-phase bias, weighted over the integration time simulated at the
+       corner. The first StrongARM integrated for 58 ps and gave 124 to 144 uV, so x1 and
+       x2 now carry about 180 fF each.
+     - comp_noise at every locked corner and crossing
+     - Met. The latch term is 27 to 41 uV at the comparator input at the locked corners,
+       the total 79.4 to 92.6 uV (comp_noise, signoff sim at tt, ss_cold and ff_hot,
+       2026-12-20). It is an estimate from .noise, as the deck prints.
+   * - FC-3
+     - The trim code used the preamplifier's DC offsets and left out the StrongARM's
+       offset divided by each mode's gain.
+     - serious
+     - benches/thresholds.py finds the whole comparator's threshold in both modes, clocked
+       at 2.8 MHz, by a 12-step bisection after a decision of each sign, and the midscale
+       and dc8 benches take their offsets from it. A bracket check of two conversion
+       pairs astride the predicted 510/511 and 511/512 transitions tests the computed
+       error to 0.25 LSB.
+     - midscale (trim_window, trimmed_midscale), dc8; the bracket check by hand
+       (``SELSAR_MIDSCALE_CHECK=1 signoff sim signoff/selsar.toml midscale``)
+     - Met. At tt the computed error is +0.117 LSB at code 16, and at ff, 1.32 V, 85 C,
+       res and cap wcs the nominal die trimmed at tt reads -0.521 LSB. At both the check
+       gave 510, 511, 511 and 512 as predicted (midscale with the check, 2026-12-20, no
+       mismatch).
+   * - FC-4
+     - At ff, res bcs, -40 C the ladder drew 0.9925 uA against the 1 uA row.
+     - minor
+     - Every ladder resistor is 7% longer, which keeps step, span and the tap's centre.
+     - ladder at every locked corner and crossing (x_ladder_current)
+     - Met. 0.933 uA at most over the crossings, 0.915 uA at ff_hot.
+   * - FC-5
+     - droop read the floating top plate's numerical drift (0.149 LSB at tt), not the
+       switch's 2.5 pA of leakage.
+     - minor
+     - The deck integrates the off current of two open switches with TOP pinned over 11
+       cycles, adds VIN's coupled charge, and divides by the array capacitance measured
+       in the same run. The switch's turn-off step is printed apart (pedestal), because
+       it belongs to the sampled value, which the transfer benches see.
+     - droop at every locked corner and crossing
+     - Met. 0.0011 LSB at tt and 0.116 LSB at ff_hot; gear with reltol 1e-4 and a 1 ns
+       step against trap with reltol 1e-3, KLU and a 0.2 ns step agree within 0.1%.
+   * - FC-6
+     - Cold fast edges raise the bootstrap's worst terminal pair to about 1.52 V.
+     - minor
+     - No change. The case is a row at every crossing.
+     - soa at every crossing (x_soa)
+     - Met. 1.516 V at most (ff, 1.32 V, -40 C).
+   * - FC-7
+     - comp_noise and comp_headroom used an ideal 0.2 V source behind an rppd for the
+       ladder and one MIM for the array.
+     - minor
+     - Both decks use the real trim_ladder at code 16 with refsel, and the real
+       cdac_array with its bottom plates on VREF through cdac_switch and kit buffers.
+     - comp_noise, comp_headroom
+     - Done.
+
+At the crossings every row of crossings.toml is met except x_tap_kick, which reads
+0.279 LSB at ff, 1.32 V, 85 C, res and cap wcs and 0.255 LSB at 1.08 V against 0.25 LSB.
+It is pending with its three attempts in failures.rst. The whole table is in
+crossings.rst.

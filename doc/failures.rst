@@ -204,3 +204,12 @@ Tap shift at the res wcs, 85 C crossings (open)
   of the tap gate (0.288 LSB). None reached the row, and the last two show that the
   tap gate's own channel charge is not the cause. The row stays pending. The locked
   corners meet the same row of selsar.toml.
+
+Midscale error without the switch's turn-off step
+  The first midscale formula referred the lower half's top transition to VIN but the
+  upper half's start to the top plate. The sampling switch's turn-off step (about 0.2
+  LSB at tt) was therefore left out, and the bracket check at tt gave code 511 where
+  512 was predicted, 0.125 LSB above the predicted 511/512 transition (midscale bench
+  with the check, tt, 2026-12-20). Both transitions are now referred to the top plate
+  as held at the MSB decision, and the check's inputs add the measured step back. The
+  same check then gave 510, 511, 511 and 512 as predicted.

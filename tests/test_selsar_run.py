@@ -122,3 +122,17 @@ def test_log_failures_void_a_run_and_stepping_notes_do_not():
                  "Note: Transient op started",
                  "run simulation(s) aborted"):
         assert sr.failures(log + "\n" + line) == [line]
+
+
+def test_bench_inputs_read_the_run_and_fail_without_it(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    folder, header, netlist = sr.bench_inputs()
+    assert folder == tmp_path and header == HEADER and netlist == "/run/cells.spice"
+    assert "osdi /nokit/" in (tmp_path / ".spiceinit").read_text()
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(KeyError):
+        sr.bench_inputs()

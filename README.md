@@ -111,31 +111,41 @@ The project needs these on the machine (the `chip` machine image has them):
   signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 - ngspice 45 with XSPICE and d_cosim, Verilator 5 and g++ (the controller is cosimulated).
 - Yosys with read_slang (the controller is synthesised to sg13g2_stdcell for the power bench).
+- KLayout, Magic and Netgen, which `signoff` runs for the array's DRC, LVS and extraction.
 - The IHP SG13G2 kit (ihp-sg13g2) under `$PDK_ROOT`.
-- Python 3.11 with the packages in `requirements.txt`, and GNU make.
+- Python 3.11 with the packages in `requirements.txt` (gdstk draws the array), and GNU make.
 
 ## Getting started
 
 On a fresh machine, from the repository's root:
 
 ```
-python3 -m pip install -r requirements.txt && make sim     # one conversion run at typical, printing inputs and codes
+python3 -m pip install -r requirements.txt && make sim     # three conversions at typical, printing inputs and codes
 python3 -m pip install -r requirements.txt && make test    # the tests
 ```
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole
-sign-off, which took 28 minutes on 8 cores (CI on a fresh clone, 2026-12-20). CI (`.ci/run`) installs what it uses,
-runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the
-pending list.
+`make sim` starts from the operating point with the nominal die's trim code and takes
+about 5 minutes on one core. `make BENCH CORNER=ss_cold` runs one bench at one corner,
+`make layout` draws the array into `build/gds/`, `make crossings` runs the block benches at
+the crossings and rewrites `doc/crossings.rst`, and `make signoff` runs the whole sign-off
+of `signoff/selsar.toml`. CI (`.ci/run`) installs what it uses, runs `make test`, then
+`signoff run` on every configuration in `signoff/`, prints the pending list and its
+minutes. CI_MINUTES
+
+The midscale bench prints a bracket check of its computed error when asked:
+`SELSAR_MIDSCALE_CHECK=1 signoff sim signoff/selsar.toml midscale --corner tt --samples 0`
+adds two conversion pairs astride the predicted 510/511 and 511/512 transitions and fails
+unless they give the codes either side.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a block; `selsar_core.spice` is the top with estimated wire loads and the interface cells, `selsar_cosim.spice` adds the cosimulated controller and `selsar_gates.spice` the synthesised one |
+| `spice/` | one subcircuit a block; `selsar_core.spice` is the top with estimated wire loads between blocks and the interface cells, `selsar_cosim.spice` adds the cosimulated controller and `selsar_gates.spice` the synthesised one |
+| `layout/` | `cdac_array.py`, the gdstk script that draws the unit array, and `cdac_array.png`, its picture |
 | `rtl/` | `sar_logic.sv`, the controller, and `sar_cosim.v`, its d_cosim wrapper |
-| `benches/` | ngspice decks, their scripts (`convert_post.py`, `idle_post.py`) and the command benches (dc8, midscale, power) |
-| `scripts/` | `gen_cdac_array.py` writes `spice/cdac_array.spice`; `gates_to_spice.py` turns Yosys gates into a subcircuit |
-| `signoff/` | `selsar.toml` (benches and rows of our own), the locked `selsar.limits.toml`, and `pending` |
-| `tests/` | tests of the measurement scripts |
-| `doc/` | `design_review.rst` (review table) and `failures.rst` (design failures with cause and fix) |
+| `benches/` | ngspice decks and their include files, the scripts of the command benches (dc8, midscale, sim, power) and their shared runner `selsar_run.py`, the clocked comparator thresholds (`thresholds.py`), and the post scripts |
+| `scripts/` | `gen_cdac_array.py` writes `spice/cdac_array.spice`; `gates_to_spice.py` turns Yosys gates into a subcircuit; `crossings_table.py` writes `doc/crossings.rst` |
+| `signoff/` | `selsar.toml` (the locked rows with our own), the locked `selsar.limits.toml`, `crossings.toml` (block benches at the crossings), `cdac_array.toml` (the drawn array) and `pending` |
+| `tests/` | tests of the measurement scripts and the layout script; `cases/` holds their inputs and `faults/` the planted faults |
+| `doc/` | `design_review.rst` (review table), `failures.rst` (design failures with cause and fix) and `crossings.rst` (generated) |
