@@ -130,7 +130,7 @@ about 5 minutes on one core. `make BENCH CORNER=ss_cold` runs one bench at one c
 the crossings and rewrites `doc/crossings.rst`, and `make signoff` runs the whole sign-off
 of `signoff/selsar.toml`. CI (`.ci/run`) installs what it uses, runs `make test`, then
 `signoff run` on every configuration in `signoff/`, prints the pending list and its
-minutes. CI_MINUTES
+minutes.
 
 The midscale bench prints a bracket check of its computed error when asked:
 `SELSAR_MIDSCALE_CHECK=1 signoff sim signoff/selsar.toml midscale --corner tt --samples 0`
