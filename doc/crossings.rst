@@ -9,8 +9,8 @@ with fast. The block benches are therefore run again at the crossings below, whi
 mix the MOS corner, supply, temperature and passive corners the other way round. Each
 row holds the specification's limit under a name of its own.
 
-Run: ``signoff run signoff/crossings.toml``, 2026-12-20 11:51 UTC, schematic. Verdict: FAIL.
-Figures that miss their limit or are missing: 13.
+Run: ``signoff run signoff/crossings.toml``, 2026-12-20 12:37 UTC, schematic with cdac_array extracted from its layout. Verdict: OPEN.
+Figures that miss their limit or are missing: 2.
 
 Corners
 -------
@@ -216,18 +216,18 @@ The last column is signoff's verdict on the row.
      - pass
    * - x_dac_settling
      - at most 178.5 ns
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - error
+     - 81.71
+     - 30.89
+     - 36.36
+     - 65.74
+     - 71.21
+     - 43.56
+     - 52.61
+     - 38.91
+     - 39.11
+     - 73.62
+     - 30.34
+     - pass
    * - x_hold_droop
      - at most 0.25 LSB
      - 0.001625

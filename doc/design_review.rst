@@ -74,7 +74,7 @@ wire loads, except where a row names its own run.
      - One cap_cmim per unit, no m, in a generated netlist.
      - dc8 bench on the extracted array; array_weights row of cdac_array.toml
      - Met. The drawn array is extracted and simulated in every whole-converter bench, and
-       its worst bit-weight error is 0.017 LSB (array_weights of cdac_array.toml, 2026-12-20,
+       its worst bit-weight error is 0.009 LSB (array_weights of cdac_array.toml in CI, 2026-12-20,
        extracted).
    * - DR-8
      - A trim search that wakes the tap at every step costs about 22 minutes a corner.
@@ -136,7 +136,7 @@ Figures name their run. All runs are on the schematic with the drawn array extra
        x_comparator_noise and x_tail_headroom at every crossing (crossings.toml)
      - Met. Over the 11 crossings gain_low / gain is 0.870 to 0.997, the pair keeps 156
        to 396 mV of VSD in the 0.2 V mode, noise at 85 C is 80.6 to 93.4 uV and the tail
-       keeps at least 160 mV (signoff run of crossings.toml, 2026-12-20 11:51).
+       keeps at least 160 mV (signoff run of crossings.toml in CI, 2026-12-20 12:37).
    * - FC-2
      - The StrongARM's share of the noise was a constant 0.3 mV rms divided by the
        preamplifier gain, which no run had produced.
@@ -198,5 +198,6 @@ Figures name their run. All runs are on the schematic with the drawn array extra
 
 At the crossings every row of crossings.toml is met except x_tap_kick, which reads
 0.279 LSB at ff, 1.32 V, 85 C, res and cap wcs and 0.255 LSB at 1.08 V against 0.25 LSB.
-It is pending with its three attempts in failures.rst. The whole table is in
-crossings.rst.
+It is pending with its three attempts in failures.rst. Bottom-plate settling stopped in
+ngspice at ss, 1.08 V, 85 C until its deck got the node shunt of the power deck, and now
+reads 81.7 ns there. The whole table is in crossings.rst (CI run, 2026-12-20 12:37).

@@ -146,7 +146,7 @@ Bit weights pulled by the bottom-plate tracks
   made the small bits heavy through the row gaps and bit 8, on the outer track, 0.13 LSB
   heavy along the column gaps. Grounded Metal4 shields under both sets of gaps, and a
   track pitch narrowed from 0.48 um to 0.45 um so the column shield covers the whole gap,
-  brought the worst error to 0.015 LSB.
+  brought the worst error to 0.015 LSB (with 398 Cfix units; 0.009 LSB with the 393 now drawn).
 
 Preamplifier headroom in the 0.2 V mode
   With the pair's well on the tail, the tail sat one VSG above 0.2 V, while the rppd
@@ -213,3 +213,12 @@ Midscale error without the switch's turn-off step
   with the check, tt, 2026-12-20). Both transitions are now referred to the top plate
   as held at the MSB decision, and the check's inputs add the measured step back. The
   same check then gave 510, 511, 511 and 512 as predicted.
+
+Trimmed midscale drifts with the cap corner (open)
+  Each mismatch sample trimmed at tt with its own code reads 0.26 LSB at most at tt, but
+  -0.26 to -0.86 LSB at ss_cold and +0.37 to +0.79 LSB at ff_hot, so two samples miss the
+  0.8 LSB row at ss_cold (midscale bench in CI, 2026-12-20). The drift has the same sign
+  for every sample and follows the cap corner. About 180 fF of the array's wiring on
+  the top plate is fixed while the MIM units move by about 9.5% at the cap corners,
+  which alone moves midscale by 0.4 to 0.5 LSB. No fix has been tried yet. The row is
+  pending.

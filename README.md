@@ -17,7 +17,7 @@ plate walks down onto the chosen reference and never goes below 75 mV.
 ```
 VIN --1k-- [bootstrap] --+-- TOP ----------------------------+--> preamp --> StrongARM --> SR latch --> COMP
                          |                                   |       ^
-          [cdac_array] 256 128 ... 1 Cu + Cfix                |       | REF
+          [cdac_array] 256 128 ... 1 Cu + Cfix, drawn     |       | REF
                          | bottom plates B[8:0]              |   [refsel]  REFSEL=1: VREF, 0: TAP
           [cdac_switch] VREF or VSS, from DAC[8:0]           |       |
 VREF --50R--+------------------------------------------------+-------+
@@ -31,39 +31,61 @@ latch output reaches the logic the same way.
 
 ## Results
 
-These are the first circuit's figures on the schematic with estimated wire loads, from
-`signoff run signoff/selsar.toml` in CI on a fresh clone, 2026-12-20 (schematic, every corner; trim_window on 8 mismatch samples at tt). Nothing is drawn yet, so no figure is extracted, and the Python model does not
-exist yet. Rows marked pending are listed in `signoff/pending` with their reason.
+These figures come from `signoff run` on every configuration in CI on a fresh clone
+(2026-12-20). Every block is simulated from its schematic, with estimated wire loads
+between blocks, except the capacitor array, which is drawn and simulated from its
+extracted layout (capacitance only) in every bench. The Python model does not exist yet.
+Rows marked pending are listed in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Code error, whole converter from power-up (function_typical, function_corners) | 4 LSB at tt, 8 at every corner | 1 | 3 | 1 | met |
+| Code error, whole converter from power-up (function_typical, function_corners) | 4 LSB at tt, 8 at every corner | 2 | 4 | 1 | met |
 | Cycles between DONE pulses (conversion_cycles) | 14 | 14 | 14 | 14 | met |
-| 8 DC codes against the endpoint line, typical trim (inl_typical, inl_corners) | 1.5 LSB at tt, 2.5 at every corner | 1.00 | 0.69 | 1.71 | met, DAC not yet extracted |
-| Comparator noise at 85 C, estimated from .noise (comparator_noise) | 120 uV | 97.2 | 89.6 | 109.3 | met |
-| Preamplifier tail VDS (tail_headroom) | at least 100 mV | 390 | 186 | 602 | met |
-| Bottom-plate settling (dac_settling) | 178.5 ns | 17.7 | 45.5 | 15.8 | met |
-| Hold droop over one conversion (hold_droop) | 0.25 LSB | 0.149 | 0.140 | 0.129 | met |
-| Ladder current (ladder_current) | 1 uA | 0.886 | 0.813 | 0.973 | met |
-| Largest and smallest trim step (trim_step, trim_monotonic) | 0.55 and at least 0.45 LSB | 0.526, 0.524 | 0.524, 0.522 | 0.528, 0.525 | met |
-| Trim span (trim_span) | at least 15.5 LSB | 16.26 | 16.22 | 16.32 | met |
-| Ideal trim code of the untrimmed die (trim_window) | 2 to 29 | 15.02 to 17.36 | | | met |
-| Largest terminal-pair voltage in the bootstrap (soa, own) | 1.6 V | 1.436 | 1.420 | 1.440 | met |
-| Code error of the two conversions after a 10 ms idle with the clock stopped (idle_wake, own) | 4 LSB | 1 | 1 | 0 | met |
+| 8 DC codes against the endpoint line, typical trim (inl_typical, inl_corners) | 1.5 LSB at tt, 2.5 at every corner | 1.06 | 0.56 | 0.69 | met, extracted array |
+| Comparator noise at 85 C, estimated from .noise (comparator_noise) | 120 uV | 84.8 | 79.4 | 92.6 | met |
+| Preamplifier tail VDS (tail_headroom) | at least 100 mV | 333 | 160 | 512 | met |
+| Bottom-plate settling (dac_settling) | 178.5 ns | 31.3 | 81.9 | 36.5 | met |
+| Hold droop over one conversion, off current and VIN coupling (hold_droop) | 0.25 LSB | 0.0011 | 0.00001 | 0.117 | met |
+| Ladder current (ladder_current) | 1 uA | 0.833 | 0.765 | 0.915 | met |
+| Largest and smallest trim step (trim_step, trim_monotonic) | 0.55 and at least 0.45 LSB | 0.525, 0.523 | 0.524, 0.522 | 0.528, 0.525 | met |
+| Trim span (trim_span) | at least 15.5 LSB | 16.25 | 16.22 | 16.31 | met |
+| Ideal trim code of the untrimmed die, 8 mismatch samples (trim_window) | 2 to 29 | 14.58 to 17.53 | | | met |
+| Midscale error of each die trimmed at tt, 8 mismatch samples (trimmed_midscale, own) | 0.8 LSB | 0.26 | 0.86 | 0.79 | pending: two samples miss at ss_cold |
+| Trim steps over 8 mismatch samples (trim_step_mismatch, trim_monotonic_mismatch, own) | 0.55 and at least 0.45 LSB | 0.536, 0.516 | | | met |
+| Three conversions from the operating point, nominal trim (sim_function, own) | 4 LSB | 1 | 1 | 1 | met |
+| Largest terminal-pair voltage in the bootstrap (soa, own) | 1.6 V | 1.436 | 1.427 | 1.440 | met |
+| Code error of the two conversions after a 10 ms idle with the clock stopped (idle_wake, own) | 4 LSB | 2 | 2 | 1 | met |
 | Sampling switch control through that idle, entered from the tracking cycles (idle_switch_open, own) | 0.1 V | 0.000 | 0.000 | 0.000 | met |
-| Tap shift over four lower-half conversions (tap_kick, own) | 0.25 LSB | 0.116 | 0.072 | 0.204 | met |
-| HD2 of held values, 95 kHz sine (sampling_hd2_stretch, own stretch) | 89 uV | 4.1 | 10.8 | 4.5 | met |
+| Tap shift over four lower-half conversions (tap_kick, own) | 0.25 LSB | 0.150 | 0.113 | 0.200 | met |
+| HD2 of held values, 95 kHz sine (sampling_hd2_stretch, own stretch) | 89 uV | 4.3 | 11.0 | 4.6 | met |
+| Largest bit-weight error of the extracted array (array_weights, cdac_array.toml) | 0.05 LSB | 0.008 | 0.007 | 0.009 | met, extracted; drc, lvs and pex pass |
 | Power at typical with the controller as gates (power) | 40 uW | | | | pending: the gate-level run stops on a clock edge |
 | Midscale DNL, SNDR, SFDR, model against transistors | see the limits file | | | | pending: the Python model is not built |
 | Logic bench, reset test, OpenROAD flow | see the limits file | | | | pending: not built |
 
-The worst code error at ss_cold (+3 LSB) is the first conversion after power-up, 38 us
-after the supplies rise, when the tap has not quite reached its final value. The power row
-has no figure from its bench: the whole-converter run with the controller as kit gates
-stops with 'timestep too small' near a clock edge (doc/failures.rst). Two hand runs at tt put
-it near 25 uW: 22.21 uW at the VDD, VREF and IBIAS pins from the power deck with the
-controller cosimulated (2026-12-20, schematic), and 2.9 uW for the controller alone as kit
-gates with its clock buffer (2026-12-19, schematic). Neither is a sign-off figure.
+The trimmed die drifts with the cap corner. It moves down by 0.3 to 0.6 LSB from tt to
+ss_cold and up by about 0.6 LSB to ff_hot, over every sample. About 180 fF of the array's
+wiring on the top plate does not follow the MIM's cap corner, so this is where the
+design must change next. The worst code error at ss_cold (+4 LSB) is the first
+conversion after power-up, 38 us after the supplies rise, while the tap is still waking
+(its time constant gives 67 us to 0.25 LSB at ss_cold, ladder bench). The power row has
+no figure from its bench, because the whole-converter run with the controller as kit
+gates stops with 'timestep too small' near a clock edge (doc/failures.rst). Two hand runs
+at tt put it near 25 uW: 22.21 uW at the VDD, VREF and IBIAS pins from the power deck
+with the controller cosimulated (2026-12-20, schematic), and 2.9 uW for the controller
+alone as kit gates with its clock buffer (2026-12-19, schematic). Neither is a sign-off
+figure.
+
+The block benches also run at 11 crossings of the specification's ranges
+(`signoff/crossings.toml`: ss hot, ff cold, ff hot at 1.08 V, sf and fs, and the
+passives against the transistors). Every row there is met except the tap shift at res
+and cap wcs and 85 C (0.279 LSB at 1.32 V, 0.255 LSB at 1.08 V), which is pending. The
+whole table is in `doc/crossings.rst`.
+
+![The capacitor array: 511 binary units and 393 Cfix units of 3.65 um MIM in common centroid, a dummy ring, bottom-plate tracks and buses at the lower edge](layout/cdac_array.png)
+
+The array picture is written by KLayout from the GDS of `layout/cdac_array.py` (the
+command is kept in the PNG's comment). The array is 190 um square (36,084 um2).
 
 ## Pins
 
@@ -124,13 +146,17 @@ python3 -m pip install -r requirements.txt && make sim     # three conversions a
 python3 -m pip install -r requirements.txt && make test    # the tests
 ```
 
-`make sim` starts from the operating point with the nominal die's trim code and takes
-about 5 minutes on one core. `make BENCH CORNER=ss_cold` runs one bench at one corner,
+`make sim` starts from the operating point with the nominal die's trim code and took 7
+minutes on one core in a hand run at tt beside other jobs (2026-12-20). `make BENCH CORNER=ss_cold` runs one bench at one corner,
 `make layout` draws the array into `build/gds/`, `make crossings` runs the block benches at
 the crossings and rewrites `doc/crossings.rst`, and `make signoff` runs the whole sign-off
 of `signoff/selsar.toml`. CI (`.ci/run`) installs what it uses, runs `make test`, then
 `signoff run` on every configuration in `signoff/`, prints the pending list and its
-minutes.
+minutes. CI took 76 minutes on 8 cores (2026-12-20), of which the spec check of
+selsar.toml took 61 and crossings.toml 15. The midscale bench makes most of selsar.toml's
+runs: the trimmed-die row takes 8 mismatch samples at each of the three corners, and
+each run away from tt finds the comparator's clocked thresholds twice (at tt for the
+code and at the corner) beside two whole-converter conversions.
 
 The midscale bench prints a bracket check of its computed error when asked:
 `SELSAR_MIDSCALE_CHECK=1 signoff sim signoff/selsar.toml midscale --corner tt --samples 0`
