@@ -17,7 +17,7 @@ plate walks down onto the chosen reference and never goes below 75 mV.
 ```
 VIN --1k-- [bootstrap] --+-- TOP ----------------------------+--> preamp --> StrongARM --> SR latch --> COMP
                          |                                   |       ^
-          [cdac_array] 256 128 ... 1 Cu + Cfix, drawn     |       | REF
+          [cdac_array] 256 128 ... 1 Cu + Cfix, drawn        |       | REF
                          | bottom plates B[8:0]              |   [refsel]  REFSEL=1: VREF, 0: TAP
           [cdac_switch] VREF or VSS, from DAC[8:0]           |       |
 VREF --50R--+------------------------------------------------+-------+
