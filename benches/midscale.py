@@ -35,7 +35,7 @@ def main():
     try:
         ideal, parts = sr.midscale_trim(folder, sr.typical_header(header), netlist)
         trim = int(min(31, max(0, round(ideal))))
-        print(f"typical: midscale error {parts['error_v'] / sr.LSB:+.3f} LSB at code 16, "
+        print(f"typical: midscale error {parts['error_v'] / sr.LSB:+.3f} LSB at code {parts['trim']}, "
               f"offsets {parts['offset_upper_v'] * 1e3:+.3f} and {parts['offset_lower_v'] * 1e3:+.3f} mV")
 
         if header == sr.typical_header(header):
