@@ -115,11 +115,6 @@ COSIM_LOGIC = """\
 """
 
 
-def edge(index):
-    """Time of the clock's rising edge that enters cycle index of the first conversion (1-based)."""
-    return (2 + index - 1) * PERIOD
-
-
 def input_source(values):
     """VIN one value a conversion, each moved 20 ns after the previous sampling instant."""
     points = [f"0 {values[0]:.7f}"]

@@ -81,7 +81,6 @@ def test_input_source_moves_after_each_sampling_instant():
     assert text.startswith("vin_src vin_src 0 pwl(0 0.3000000")
     assert "{edge0 + 3*tcyc + 20n} 0.3000000 {edge0 + 3*tcyc + 20n + 10n} 0.6000000" in text
     assert "{edge0 + 17*tcyc + 20n} 0.6000000 {edge0 + 17*tcyc + 20n + 10n} 0.4500000" in text
-    assert sr.edge(4) == pytest.approx(5 * sr.PERIOD)
 
 
 def test_run_file_carries_corner_circuit_trim_and_inputs():
