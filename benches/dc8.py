@@ -12,7 +12,7 @@ def main():
     folder, header, netlist = sr.bench_inputs()
     try:
         ideal, parts = sr.midscale_trim(folder, sr.typical_header(header), netlist)
-        trim = int(min(31, max(0, round(ideal))))
+        trim = sr.nearest_code(ideal)
         print(f"typical midscale error {parts['error_v'] / sr.LSB:+.3f} LSB, ideal trim {ideal:.2f}, used {trim}")
 
         values = [0.2 + (code + 0.5) * sr.LSB for code in CODES]

@@ -33,12 +33,13 @@ def main():
     folder, header, netlist = sr.bench_inputs()
     check = os.environ.get("SELSAR_MIDSCALE_CHECK") == "1"
     try:
-        ideal, parts = sr.midscale_trim(folder, sr.typical_header(header), netlist)
-        trim = int(min(31, max(0, round(ideal))))
+        typical = sr.typical_header(header)
+        ideal, parts = sr.midscale_trim(folder, typical, netlist)
+        trim = sr.nearest_code(ideal)
         print(f"typical: midscale error {parts['error_v'] / sr.LSB:+.3f} LSB at code {parts['trim']}, "
               f"offsets {parts['offset_upper_v'] * 1e3:+.3f} and {parts['offset_lower_v'] * 1e3:+.3f} mV")
 
-        if header == sr.typical_header(header):
+        if header == typical:
             # At typical the die is the one just measured, so its error moves by the measured step.
             error, held = parts["error_v"] - (trim - parts["trim"]) * parts["step_v"], parts
         else:

@@ -184,9 +184,10 @@ def midscale_error(folder, header, netlist, trim=16):
     residue = measured(log, "top_last") - measured(log, "tap_last")
     offset_upper, offset_lower = thresholds.thresholds(folder, header, netlist, trim)
     transition = held - (residue - offset_lower) + (511 - grounded) * LSB
-    error = measured(log, "vref_pin") + offset_upper - transition - LSB
+    vref = measured(log, "vref_pin")
+    error = vref + offset_upper - transition - LSB
     return error, {"code": code, "residue_v": residue, "offset_upper_v": offset_upper,
-                   "offset_lower_v": offset_lower, "vref_v": measured(log, "vref_pin"),
+                   "offset_lower_v": offset_lower, "vref_v": vref,
                    "transition_v": transition, "pedestal_v": vin - held}
 
 
@@ -195,6 +196,11 @@ def midscale_trim(folder, header, netlist, trim=16):
     error, parts = midscale_error(folder, header, netlist, trim)
     step = tap_step(folder, header, netlist, trim)
     return trim + error / step, dict(parts, error_v=error, step_v=step, trim=trim)
+
+
+def nearest_code(ideal):
+    """The trim code a die is given: its ideal fractional code, rounded and held in range."""
+    return int(min(31, max(0, round(ideal))))
 
 
 def tap_step(folder, header, netlist, trim):

@@ -135,3 +135,8 @@ def test_bench_inputs_read_the_run_and_fail_without_it(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(KeyError):
         sr.bench_inputs()
+
+
+def test_nearest_code_rounds_and_holds_the_range():
+    assert sr.nearest_code(15.49) == 15 and sr.nearest_code(15.51) == 16
+    assert sr.nearest_code(-2.3) == 0 and sr.nearest_code(40.0) == 31
