@@ -12,9 +12,10 @@ from pathlib import Path
 
 import selsar_run as sr
 
-# 12 steps over +-5 mV (about five sigma of the pair's offset) resolve 2.4 uV
-STEPS = 12
-SPAN = 0.005
+# 13 steps over +-10 mV resolve 2.4 uV. The window holds the offset of a die whose
+# threshold moved from -2.5 mV at tt to beyond -5 mV at ff_hot in the 0.2 V mode.
+STEPS = 13
+SPAN = 0.010
 PRIOR = 0.002
 MODES = ("high", "low")
 SIGNS = ("+", "-")

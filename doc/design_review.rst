@@ -196,8 +196,10 @@ Figures name their run. All runs are on the schematic with the drawn array extra
      - comp_noise, comp_headroom
      - Done.
 
-At the crossings every row of crossings.toml is met except x_tap_kick, which reads
-0.279 LSB at ff, 1.32 V, 85 C, res and cap wcs and 0.255 LSB at 1.08 V against 0.25 LSB.
-It is pending with its three attempts in failures.rst. Bottom-plate settling stopped in
-ngspice at ss, 1.08 V, 85 C until its deck got the node shunt of the power deck, and now
-reads 81.7 ns there. The whole table is in crossings.rst (CI run, 2026-12-20 12:37).
+At the crossings, x_tap_kick read 0.279 LSB at ff, 1.32 V, 85 C, res and cap wcs and
+0.255 LSB at 1.08 V against 0.25 LSB in the CI run of 2026-12-20 12:37. The MIM that
+cancelled the preamp's overlap on the reference input is now a MOS device that follows it,
+and hand runs of tap_kick read 0.205 and 0.187 LSB there (failures.rst). Bottom-plate
+settling stopped in ngspice at ss, 1.08 V, 85 C until its deck got the node shunt of the
+power deck, and now reads 81.7 ns there. The whole table is in crossings.rst, written by
+`make crossings` from the last CI run.

@@ -192,18 +192,33 @@ Bottom-plate settling run stopped at ss, 1.08 V, 85 C
   the power and threshold decks, lets it through (81.7 ns there), and draws too little
   current to move the settling.
 
-Tap shift at the res wcs, 85 C crossings (open)
-  The tap_kick deck reads 0.279 LSB at ff, 1.32 V, 85 C, res and cap wcs and 0.255 LSB
+Tap shift at the res wcs, 85 C crossings
+  The tap_kick deck read 0.279 LSB at ff, 1.32 V, 85 C, res and cap wcs and 0.255 LSB
   at 1.08 V against the 0.25 LSB row, where the tap's Thevenin resistance is highest
-  (crossings run, 2026-12-20). The tap steps down by about 80 uV when REFSEL first
-  leaves it, before the first conversion, and each lower-half conversion lowers it by
+  (crossings run, 2026-12-20). The tap stepped down by about 80 uV when REFSEL first
+  left it, before the first conversion, and each lower-half conversion lowered it by
   about 25 uV more, about 1 fC taken from the tap's 42 pF each time. Three attempts
   were run at that corner, each once: tap-tree switches widened from 0.3 um to 1 um
   (2% less shift, and the tap's DC moved by 0.4 mV), the tap gate's NMOS halved to
   0.5 um (0.319 LSB), and a half-size dummy NMOS on the tap, driven by the complement
-  of the tap gate (0.288 LSB). None reached the row, and the last two show that the
-  tap gate's own channel charge is not the cause. The row stays pending. The locked
-  corners meet the same row of selsar.toml.
+  of the tap gate (0.288 LSB). None reached the row, and the last two showed that the
+  tap gate's own channel charge was not the cause.
+
+  Cause: the 38 fF MIM from pout to ref that cancels XM2's gate-drain overlap on the
+  reference input. It was sized at tt. The overlap follows the MOS corner and the MIM
+  the cap corner, so at ff with cap wcs, where the two corners move apart, the
+  cancellation leaves part of the 5 fC that each swing of the preamp hands the reference
+  input, and that lands on the tap. The locked corners pair ff with cap bcs and ss with
+  cap wcs. Replacing the MIM by a MOS device (below) took the shift under the row at both
+  failing crossings, which supports this cause; the overlap itself was not measured.
+
+  Fix: the MIM is now a PMOS of half XM2's width and the same length with source and
+  drain on pout, whose two overlaps follow XM2's. The tap_kick deck, run once a corner
+  by hand with `signoff sim`, reads 0.205 LSB at ff, 1.32 V, 85 C, wcs and 0.187 LSB at
+  1.08 V, and 0.130, 0.095 and 0.184 LSB at tt, ss_cold and ff_hot (schematic with the
+  extracted array). The same device drawn with three fingers stopped with 'timestep too
+  small' at tt at a clock edge in this deck, and ran to 0.113 LSB with a 1 Tohm node
+  shunt; the single-finger device runs without one.
 
 Midscale error without the switch's turn-off step
   The first midscale formula referred the lower half's top transition to VIN but the
@@ -214,11 +229,33 @@ Midscale error without the switch's turn-off step
   as held at the MSB decision, and the check's inputs add the measured step back. The
   same check then gave 510, 511, 511 and 512 as predicted.
 
-Trimmed midscale drifts with the cap corner (open)
-  Each mismatch sample trimmed at tt with its own code reads 0.26 LSB at most at tt, but
-  -0.26 to -0.86 LSB at ss_cold and +0.37 to +0.79 LSB at ff_hot, so two samples miss the
-  0.8 LSB row at ss_cold (midscale bench in CI, 2026-12-20). The drift has the same sign
-  for every sample and follows the cap corner. About 180 fF of the array's wiring on
-  the top plate is fixed while the MIM units move by about 9.5% at the cap corners,
-  which alone moves midscale by 0.4 to 0.5 LSB. No fix has been tried yet. The row is
-  pending.
+Trimmed midscale drifted with the cap corner
+  Each mismatch sample trimmed at tt with its own code read 0.26 LSB at most at tt, but
+  -0.26 to -0.86 LSB at ss_cold and +0.37 to +0.79 LSB at ff_hot, so two samples missed the
+  0.8 LSB row at ss_cold (midscale bench in CI, 2026-12-20). The drift had the same sign
+  for every sample and followed the cap corner: part of the top plate's capacitance does
+  not move with the MIM, which moves by about 9.4% at the cap corners, so the span of the
+  lower half moves against the ladder's tap. Ctot / Cu of the array alone (array_weights,
+  extracted) read 912.37 at tt, 911.65 at ss_cold and 913.24 at ff_hot; the array carried
+  178 fF on its top plate beyond what its units carry in proportion, worth about 0.45 LSB
+  at the cap corners. The rest came from the comparator's input and the route to it.
+
+  Attempt 1: the Metal5 bottom plates were widened from 0.6 um to 0.8 um past the MIM,
+  which narrows the gap between neighbouring plates from 0.65 um to 0.25 um, so the
+  top-plate sheet sees less of the grounded Metal4 shields under the gaps. The fixed part
+  fell to 111 fF. The midscale bench, run by hand on the CI run's headers for samples 1 to
+  8 with the new extracted array (396 Cfix units), read at most 0.757 LSB at ss_cold and
+  0.594 LSB at ff_hot: met, with little margin. The array's new device count draws new
+  mismatch, so these are other dies than the CI run's.
+
+  Attempt 2: the grounded shields were replaced by a Metal4 skirt on each unit's own
+  bottom plate, under the gap above it and the gap to its right. The sheet's coupling
+  through the gaps then belongs to the units and scales with the MIM. The fixed part fell
+  to 65 fF (Ctot / Cu 912.07, 911.80 and 912.38; largest weight error 0.007 LSB), and Cfix
+  was re-centred at 398 units. The same hand runs read -0.26 to -0.55 LSB at ss_cold and
+  -0.09 to +0.36 LSB at ff_hot, against a drift from tt of -0.16 to -0.45 LSB and +0.15 to
+  +0.40 LSB. Of what is left, the comparator's offset difference between its two modes
+  changes by up to 0.16 LSB from tt to a corner on a die with a few mV of offset, and the
+  comparator's input capacitance, about 180 fF with the top plate near the tap, is MOS
+  and tracks the MIM only in part. The row is met by these runs; CI's run of
+  trimmed_midscale is the figure that counts.

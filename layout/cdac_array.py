@@ -30,7 +30,13 @@ VMIM = (129, 0)
 
 # The pitch leaves 1.8 um between the top-plate sheet and a dummy's TopMetal1, for TM1.b.
 PITCH = 5.5
-PLATE_MARGIN = 0.6
+# Metal5 plates reach 0.8 um past the MIM, which leaves 0.25 um between neighbours (Metal5 space is
+# 0.21 um). The narrow gap lets the top-plate sheet see little of the Metal4 under it: at the kit's
+# 0.6 um the gap was 0.65 um and the array had 178 fF on its top plate that does not follow the
+# MIM's cap corner, against 111 fF at 0.8 um (array_weights, extracted).
+PLATE_MARGIN = 0.8
+# The top-plate sheet ends 0.6 um past the outer units' MIM, which keeps TM1.b to the dummies.
+SHEET_GAP = (PITCH - UNIT_SIDE_UM) / 2 - 0.6
 VMIM_SIZE = 0.42
 VMIM_SPACE = 0.84
 VMIM_INSET = 0.36
@@ -39,13 +45,14 @@ TOPVIA_SIZE = 0.42
 
 # bottom-plate routing
 TRACK_WIDTH = 0.24
-# The outer track keeps far enough in for the column shield to cover the whole gap between plates.
+# The outer track keeps far enough in for the column skirt to cover the whole gap between plates.
 TRACK_PITCH = 0.45
 TRACK_END = 0.3
 VIA_SIZE = 0.19
 PAD_SIDE = 0.39
-SHIELD_WIDTH = 1.5
-SHIELD_SPACE = 0.21
+# A unit's row skirt reaches 0.75 um either side of the gap above it, past the tracks' reach.
+SKIRT_HALF = 0.75
+SKIRT_SPACE = 0.21
 BUS_WIDTH = 1.0
 BUS_PITCH = 1.6
 BUS_CLEARANCE = 1.5
@@ -198,10 +205,9 @@ def draw(fix_units=FIX_UNITS):
     for cell in sorted(nets) + sorted(ring):
         top.add(gdstk.Reference(unit, centre(side, cell)))
 
-    # The top-plate sheet reaches over the whole Metal5 plate of the outer units too, so that an
-    # edge unit sees the same fringe as an inner one.
+    # One TopMetal1 sheet joins the top plates over the whole array.
     plate_gap = (PITCH - UNIT_SIDE_UM) / 2 - PLATE_MARGIN
-    top.add(*merged(side, nets, plate_gap, TOPMETAL1))
+    top.add(*merged(side, nets, SHEET_GAP, TOPMETAL1))
 
     # Dummy ring. Its TopMetal1 is pulled in to the dummies' vias to keep TM1.b from the sheet,
     # and TopVia1 between neighbours shorts each dummy's plates.
@@ -229,24 +235,26 @@ def draw(fix_units=FIX_UNITS):
             x, y = centre(side, (lowest_row - 1, column))
             via_stack(top, x + slot(net), y)
 
-    # Metal4 shields under the gaps between rows and between columns, tied to vss at their ends,
-    # hide the tracks from the top-plate sheet. Without them the extracted weights were off by up to
-    # 0.13 LSB: the small bits gained through the row gaps and bit 8 along the column gaps.
-    for row in range(side - 1):
-        columns = [column for other, column in nets if other in (row, row + 1)]
-        x0 = centre(side, (row, min(columns) - 1))[0]
-        x1 = centre(side, (row, max(columns) + 1))[0]
-        y = centre(side, (row, 0))[1] + PITCH / 2
-        top.add(box(x0 - PAD_SIDE / 2, y - SHIELD_WIDTH / 2, x1 + PAD_SIDE / 2, y + SHIELD_WIDTH / 2, METAL4))
-        top.add(square(x0, y, VIA_SIZE, VIA4), square(x1, y, VIA_SIZE, VIA4))
-    column_shield = PITCH - 2 * (slot(NETS[-1]) + PAD_SIDE / 2 + SHIELD_SPACE)
-    for column in range(side - 1):
-        rows = [row for row, other in nets if other in (column, column + 1)]
-        y0 = centre(side, (min(rows) - 1, column))[1]
-        y1 = centre(side, (max(rows) + 1, column))[1]
-        x = centre(side, (0, column))[0] + PITCH / 2
-        top.add(box(x - column_shield / 2, y0 - PAD_SIDE / 2, x + column_shield / 2, y1 + PAD_SIDE / 2, METAL4))
-        top.add(square(x, y0, VIA_SIZE, VIA4), square(x, y1, VIA_SIZE, VIA4))
+    # Each unit's bottom plate carries a Metal4 skirt under the gap above it and the gap to its
+    # right, joined at the corner and tied to the plate by one Via4. The sheet's coupling through
+    # the gaps then lands on the units' own nets and scales with the array, and the skirts hide the
+    # tracks from the sheet. Grounded shields in their place had put 46 fF more on the top plate
+    # that does not follow the MIM's cap corner; without any, the weights were off by up to 0.13 LSB.
+    # The gaps to the dummies below and to the left have no skirt: the tracks cross the lower one on
+    # their way to the buses, and array_weights reads the array with them.
+    reach = slot(NETS[-1]) + PAD_SIDE / 2
+    column_in = reach + SKIRT_SPACE
+    column_out = PITCH - column_in
+    plate = UNIT_SIDE_UM / 2 + PLATE_MARGIN
+    for row, column in sorted(nets):
+        x, y = centre(side, (row, column))
+        gap_y = y + PITCH / 2
+        pieces = [box(x - reach, gap_y - SKIRT_HALF, x + reach, gap_y + SKIRT_HALF, METAL4),
+                  box(x + column_in, y - PITCH / 2 + SKIRT_SPACE / 2,
+                      x + column_out, y + PITCH / 2 - SKIRT_SPACE / 2, METAL4),
+                  box(x + reach, gap_y - SKIRT_HALF, x + column_in, gap_y - SKIRT_HALF + 0.4, METAL4)]
+        top.add(*gdstk.boolean(pieces, [], "or", layer=METAL4[0], datatype=METAL4[1]))
+        top.add(square(x, round((gap_y - SKIRT_HALF + y + plate) / 2 / 0.01) * 0.01, VIA_SIZE, VIA4))
 
     # buses below the ring, one per net, vss nearest the array
     lowest = centre(side, (-1, 0))[1] - PITCH / 2 - BUS_CLEARANCE

@@ -6,7 +6,7 @@ import sys
 UNIT_SIDE_UM = 3.65
 BITS = 9
 # Cfix completes Ctot = 921.6 Cu together with the top-plate parasitic (re-centred on the midscale bench)
-FIX_UNITS = 393
+FIX_UNITS = 398
 
 
 def netlist(fix_units=FIX_UNITS):

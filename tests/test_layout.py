@@ -65,8 +65,10 @@ def trace(layout):
     nets = {}
     for x, y in units:
         under = via4[(abs(via4[:, 0] - x) < reach) & (abs(via4[:, 1] - y) < reach)]
-        assert len(under) == 1, f"unit at {x}, {y} has {len(under)} Via4"
-        track = tracks[inside(tracks, *under[0])]
+        # one Via4 goes down the unit's stack onto its track, the other ties its skirt
+        stacked = [point for point in under if any(np.hypot(*(via3 - point).T) < 1e-3)]
+        assert len(under) == 2 and len(stacked) == 1, f"unit at {x}, {y} has {len(under)} Via4"
+        track = tracks[inside(tracks, *stacked[0])]
         assert len(track) == 1
         on_track = via3[inside(track[:1].repeat(len(via3), axis=0), via3[:, 0], via3[:, 1])]
         landing = on_track[np.argmin(on_track[:, 1])]
@@ -135,6 +137,27 @@ def test_every_unit_is_surrounded_and_dummies_are_shorted(drawn):
         plates = [polygon for polygon in drawn.shapes[TOPMETAL1] if polygon.contain(point)]
         assert plates and not sheet.contain(point)
         assert any(plate.contain(via) for plate in plates for via in topvias)
+
+
+def test_every_unit_has_its_skirt_under_the_gaps_above_and_right(drawn):
+    sheet = top_sheet(drawn)
+    via3 = drawn.centres(VIA3)
+    pitch = cdac_array.PITCH
+    reach = cdac_array.UNIT_SIDE_UM / 2 + cdac_array.PLATE_MARGIN
+    skirts = 0
+    for x, y in (tuple(point) for point in drawn.centres(MIM) if sheet.contain(point)):
+        vias = [point for point in drawn.centres(VIA4)
+                if abs(point[0] - x) < reach and abs(point[1] - y) < reach
+                and not any(np.hypot(*(via3 - point).T) < 1e-3)]
+        assert len(vias) == 1, f"unit at {x}, {y} has {len(vias)} skirt vias"
+        pieces = drawn.holding(METAL4, vias[0])
+        assert len(pieces) >= 1
+        covers = lambda point: any(piece.contain(point) for piece in pieces)
+        # the skirt lies under the gap above the unit and the gap to its right, not under the others
+        assert covers((x, y + pitch / 2)) and covers((x + pitch / 2, y))
+        assert not covers((x, y - pitch / 2)) and not covers((x - pitch / 2, y))
+        skirts += 1
+    assert skirts == 2 ** cdac_array.BITS - 1 + FIX_UNITS
 
 
 def test_ports_are_labelled_on_metal(drawn):
