@@ -3,6 +3,11 @@
 * one value a conversion. START rises before the third clock edge, so the
 * first conversion's cycle 1 begins at edge0.
 
+* A 1 Tohm shunt on every node gives the operating point a DC path everywhere. Without
+* it one mismatch sample's operating point fell back to a transient one at tt (midscale
+* bench in CI). It draws 0.45 pA from the held top plate, 0.0003 LSB over a conversion.
+.option rshunt=1e12
+
 .param tcyc=357.142857n
 .param edge0={2*tcyc}
 .param tstop={edge0 + conversions*14*tcyc + tcyc}

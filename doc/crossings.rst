@@ -9,8 +9,8 @@ with fast. The block benches are therefore run again at the crossings below, whi
 mix the MOS corner, supply, temperature and passive corners the other way round. Each
 row holds the specification's limit under a name of its own.
 
-Run: ``signoff run signoff/crossings.toml``, 2026-12-20 12:37 UTC, schematic with cdac_array extracted from its layout. Verdict: OPEN.
-Figures that miss their limit or are missing: 2.
+Run: ``signoff run signoff/crossings.toml``, 2026-12-20 17:00 UTC, schematic with cdac_array extracted from its layout. Verdict: PASS.
+Figures that miss their limit or are missing: 0.
 
 Corners
 -------
@@ -104,17 +104,17 @@ The last column is signoff's verdict on the row.
      - Row status
    * - x_comparator_noise (temp=85)
      - at most 120 uV
-     - 85.52
-     - 85.33
-     - 86.81
-     - 86.53
-     - 86.53
-     - 84.99
-     - 84.99
-     - 80.58
-     - 83.14
-     - 93.38
-     - 92.58
+     - 85.3
+     - 85.27
+     - 86.69
+     - 86.36
+     - 86.36
+     - 84.82
+     - 84.82
+     - 80.62
+     - 83.11
+     - 93.01
+     - 92.4
      - pass
    * - x_tail_headroom
      - at least 100 mV
@@ -134,28 +134,28 @@ The last column is signoff's verdict on the row.
      - 0.8 to 1.2
      - 0.9811
      - 0.9479
-     - 0.9326
-     - 0.9658
+     - 0.9327
+     - 0.9659
      - 0.9525
      - 0.9808
      - 0.9729
-     - 0.9005
-     - 0.8698
+     - 0.9006
+     - 0.8699
      - 0.9967
      - 0.9606
      - pass
    * - x_soa
      - at most 1.6 V
-     - 1.382
-     - 1.516
-     - 1.322
-     - 1.427
+     - 1.373
+     - 1.518
+     - 1.321
+     - 1.43
      - 1.381
-     - 1.366
+     - 1.367
      - 1.318
-     - 1.459
+     - 1.458
      - 1.331
-     - 1.415
+     - 1.414
      - 1.508
      - pass
    * - x_ladder_current
@@ -216,31 +216,31 @@ The last column is signoff's verdict on the row.
      - pass
    * - x_dac_settling
      - at most 178.5 ns
-     - 81.71
-     - 30.89
-     - 36.36
-     - 65.74
-     - 71.21
-     - 43.56
-     - 52.61
-     - 38.91
-     - 39.11
-     - 73.62
-     - 30.34
+     - 88.97
+     - 34.42
+     - 40.63
+     - 71.46
+     - 77.42
+     - 45.88
+     - 56.56
+     - 43.23
+     - 43.4
+     - 80.59
+     - 33.91
      - pass
    * - x_hold_droop
      - at most 0.25 LSB
-     - 0.001625
-     - 0.0001924
-     - 0.1057
-     - 2.265e-05
-     - 0.006124
-     - 9.38e-05
-     - 0.04746
-     - 0.09669
-     - 0.09666
-     - 1.242e-05
-     - 0.0002121
+     - 0.001618
+     - 0.0001915
+     - 0.1052
+     - 2.255e-05
+     - 0.006097
+     - 9.338e-05
+     - 0.04725
+     - 0.09625
+     - 0.09622
+     - 1.237e-05
+     - 0.0002112
      - pass
    * - x_tap_kick
      - at most 0.25 LSB
@@ -251,8 +251,8 @@ The last column is signoff's verdict on the row.
      - not run
      - not run
      - not run
-     - **0.2794** miss
-     - **0.2546** miss
+     - 0.2049
+     - 0.1868
      - not run
      - not run
-     - fail
+     - pass

@@ -254,7 +254,9 @@ Trimmed midscale drifted with the cap corner
   to 65 fF (Ctot / Cu 912.07, 911.80 and 912.38; largest weight error 0.007 LSB), and Cfix
   was re-centred at 398 units. The same hand runs read -0.26 to -0.55 LSB at ss_cold and
   -0.09 to +0.36 LSB at ff_hot, against a drift from tt of -0.16 to -0.45 LSB and +0.15 to
-  +0.40 LSB. Of what is left, the comparator's offset difference between its two modes
+  +0.41 LSB. Sample 4 first stopped at ff_hot: its threshold in the 0.2 V mode lay beyond
+  the threshold search's +-5 mV window (-2.5 mV at tt). The window is now +-10 mV with one
+  more step, and the sample then read +0.302 LSB (-4.99 mV). Of what is left, the comparator's offset difference between its two modes
   changes by up to 0.16 LSB from tt to a corner on a die with a few mV of offset, and the
   comparator's input capacitance, about 180 fF with the top plate near the tap, is MOS
   and tracks the MIM only in part. The row is met by these runs; CI's run of
