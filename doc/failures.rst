@@ -259,5 +259,17 @@ Trimmed midscale drifted with the cap corner
   more step, and the sample then read +0.302 LSB (-4.99 mV). Of what is left, the comparator's offset difference between its two modes
   changes by up to 0.16 LSB from tt to a corner on a die with a few mV of offset, and the
   comparator's input capacitance, about 180 fF with the top plate near the tap, is MOS
-  and tracks the MIM only in part. The row is met by these runs; CI's run of
-  trimmed_midscale is the figure that counts.
+  and tracks the MIM only in part. In CI on a fresh clone (2026-12-20, with the
+  comparator's MOS neutralization and the from-op node shunt, so other dies again), the
+  row reads at most 0.20, 0.46 and 0.58 LSB at tt, ss_cold and ff_hot: met.
+
+Operating point of one mismatch sample fell back to a transient one
+  In the first CI run with the comparator's MOS neutralization, the midscale deck of
+  sample 5 at tt found no operating point by gmin or source stepping and fell back to a
+  transient op, which the runner rejects because it leaves the latches undecided. The
+  same deck found its operating point with a 1 Tohm shunt on every node, as the power,
+  threshold and settling decks already had, and with the MIM in place of the MOS device
+  (a different mismatch draw, so not the same die). Which node held the Newton iteration
+  back was not found. The decks that start from the operating point now carry the shunt;
+  it draws 0.45 pA from the held top plate. Sample 5 then read 0.46 LSB at ss_cold and
+  0.06 LSB at ff_hot in the next CI run.

@@ -39,34 +39,37 @@ Rows marked pending are listed in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Code error, whole converter from power-up (function_typical, function_corners) | 4 LSB at tt, 8 at every corner | 2 | 4 | 1 | met |
+| Code error, whole converter from power-up (function_typical, function_corners) | 4 LSB at tt, 8 at every corner | 2 | 4 | 2 | met |
 | Cycles between DONE pulses (conversion_cycles) | 14 | 14 | 14 | 14 | met |
-| 8 DC codes against the endpoint line, typical trim (inl_typical, inl_corners) | 1.5 LSB at tt, 2.5 at every corner | 1.06 | 0.56 | 0.69 | met, extracted array |
-| Comparator noise at 85 C, estimated from .noise (comparator_noise) | 120 uV | 84.8 | 79.4 | 92.6 | met |
+| 8 DC codes against the endpoint line, typical trim (inl_typical, inl_corners) | 1.5 LSB at tt, 2.5 at every corner | 1.01 | 0.52 | 1.37 | met, extracted array |
+| Comparator noise at 85 C, estimated from .noise (comparator_noise) | 120 uV | 84.7 | 79.3 | 92.4 | met |
 | Preamplifier tail VDS (tail_headroom) | at least 100 mV | 333 | 160 | 512 | met |
-| Bottom-plate settling (dac_settling) | 178.5 ns | 31.3 | 81.9 | 36.5 | met |
-| Hold droop over one conversion, off current and VIN coupling (hold_droop) | 0.25 LSB | 0.0011 | 0.00001 | 0.117 | met |
+| Bottom-plate settling (dac_settling) | 178.5 ns | 35.5 | 88.7 | 40.8 | met |
+| Hold droop over one conversion, off current and VIN coupling (hold_droop) | 0.25 LSB | 0.0011 | 0.00001 | 0.116 | met |
 | Ladder current (ladder_current) | 1 uA | 0.833 | 0.765 | 0.915 | met |
 | Largest and smallest trim step (trim_step, trim_monotonic) | 0.55 and at least 0.45 LSB | 0.525, 0.523 | 0.524, 0.522 | 0.528, 0.525 | met |
 | Trim span (trim_span) | at least 15.5 LSB | 16.25 | 16.22 | 16.31 | met |
-| Ideal trim code of the untrimmed die, 8 mismatch samples (trim_window) | 2 to 29 | 14.58 to 17.53 | | | met |
-| Midscale error of each die trimmed at tt, 8 mismatch samples (trimmed_midscale, own) | 0.8 LSB | 0.26 | 0.86 | 0.79 | pending: two samples miss at ss_cold |
+| Ideal trim code of the untrimmed die, 8 mismatch samples (trim_window) | 2 to 29 | 14.62 to 17.01 | | | met |
+| Midscale error of each die trimmed at tt, 8 mismatch samples (trimmed_midscale, own) | 0.8 LSB | 0.20 | 0.46 | 0.58 | met |
 | Trim steps over 8 mismatch samples (trim_step_mismatch, trim_monotonic_mismatch, own) | 0.55 and at least 0.45 LSB | 0.536, 0.516 | | | met |
-| Three conversions from the operating point, nominal trim (sim_function, own) | 4 LSB | 1 | 1 | 1 | met |
-| Largest terminal-pair voltage in the bootstrap (soa, own) | 1.6 V | 1.436 | 1.427 | 1.440 | met |
+| Three conversions from the operating point, nominal trim (sim_function, own) | 4 LSB | 1 | 2 | 1 | met |
+| Largest terminal-pair voltage in the bootstrap (soa, own) | 1.6 V | 1.436 | 1.420 | 1.440 | met |
 | Code error of the two conversions after a 10 ms idle with the clock stopped (idle_wake, own) | 4 LSB | 2 | 2 | 1 | met |
 | Sampling switch control through that idle, entered from the tracking cycles (idle_switch_open, own) | 0.1 V | 0.000 | 0.000 | 0.000 | met |
-| Tap shift over four lower-half conversions (tap_kick, own) | 0.25 LSB | 0.150 | 0.113 | 0.200 | met |
+| Tap shift over four lower-half conversions (tap_kick, own) | 0.25 LSB | 0.130 | 0.095 | 0.184 | met |
 | HD2 of held values, 95 kHz sine (sampling_hd2_stretch, own stretch) | 89 uV | 4.3 | 11.0 | 4.6 | met |
-| Largest bit-weight error of the extracted array (array_weights, cdac_array.toml) | 0.05 LSB | 0.008 | 0.007 | 0.009 | met, extracted; drc, lvs and pex pass |
+| Largest bit-weight error of the extracted array (array_weights, cdac_array.toml) | 0.05 LSB | 0.007 | 0.006 | 0.008 | met, extracted; drc, lvs and pex pass |
 | Power at typical with the controller as gates (power) | 40 uW | | | | pending: the gate-level run stops on a clock edge |
 | Midscale DNL, SNDR, SFDR, model against transistors | see the limits file | | | | pending: the Python model is not built |
 | Logic bench, reset test, OpenROAD flow | see the limits file | | | | pending: not built |
 
-The trimmed die drifts with the cap corner. It moves down by 0.3 to 0.6 LSB from tt to
-ss_cold and up by about 0.6 LSB to ff_hot, over every sample. About 180 fF of the array's
-wiring on the top plate does not follow the MIM's cap corner, so this is where the
-design must change next. The worst code error at ss_cold (+4 LSB) is the first
+Each die is trimmed at tt and keeps its code at the corners, where its midscale error
+reads at most 0.46 LSB at ss_cold and 0.58 LSB at ff_hot (8 samples a corner). Part of the
+top plate's capacitance does not follow the MIM's cap corner and moves midscale by a few
+tenths of an LSB there. The array's own share of it fell from 178 fF to 65 fF once each
+unit's bottom plate carried a Metal4 skirt under its gaps in place of grounded shields
+(doc/failures.rst). Bottom-plate settling at ss_cold reads 88.7 ns, against 81.9 ns before
+the skirts and the comparator change, still under the 90 ns design target. The worst code error at ss_cold (+4 LSB) is the first
 conversion after power-up, 38 us after the supplies rise, while the tap is still waking
 (its time constant gives 67 us to 0.25 LSB at ss_cold, ladder bench). The power row has
 no figure from its bench, because the whole-converter run with the controller as kit
@@ -78,14 +81,18 @@ figure.
 
 The block benches also run at 11 crossings of the specification's ranges
 (`signoff/crossings.toml`: ss hot, ff cold, ff hot at 1.08 V, sf and fs, and the
-passives against the transistors). Every row there is met except the tap shift at res
-and cap wcs and 85 C (0.279 LSB at 1.32 V, 0.255 LSB at 1.08 V), which is pending. The
-whole table is in `doc/crossings.rst`.
+passives against the transistors). Every row there is met. The tap shift at res and cap
+wcs and 85 C, which read 0.279 LSB, reads 0.205 LSB at 1.32 V and 0.187 LSB at 1.08 V since
+the comparator cancels its input pair's overlap on the reference input with a MOS overlap
+in place of a MIM (doc/failures.rst). The whole table is in `doc/crossings.rst`.
 
-![The capacitor array: 511 binary units and 393 Cfix units of 3.65 um MIM in common centroid, a dummy ring, bottom-plate tracks and buses at the lower edge](layout/cdac_array.png)
+![The capacitor array: 511 binary units and 398 Cfix units of 3.65 um MIM in common centroid, a dummy ring, bottom-plate tracks and buses at the lower edge](layout/cdac_array.png)
 
 The array picture is written by KLayout from the GDS of `layout/cdac_array.py` (the
-command is kept in the PNG's comment). The array is 190 um square (36,084 um2).
+command is kept in the PNG's comment). The array with its buses is 182 um by 198 um
+(36,160 um2). Each unit's bottom plate reaches 0.8 um past its MIM and carries a Metal4
+skirt under the gaps above it and to its right, so the top-plate sheet couples through
+the gaps only to the units' own plates and little of its capacitance is fixed wiring.
 
 ## Pins
 
@@ -102,7 +109,8 @@ command is kept in the PNG's comment). The array is 190 um square (36,084 um2).
 | VDD, VSS | supply | 1.2 V (1.08 V to 1.32 V), ground |
 
 One LSB is 0.5 V / 1024 = 488.3 uV. The trim code of the nominal die at typical is 16
-(ideal 15.86 from `signoff sim signoff/selsar.toml midscale --corner tt --samples 0`), and
+(ideal 15.97 from `signoff sim signoff/selsar.toml midscale --corner tt --samples 0`, hand
+run 2026-12-20, schematic with the extracted array), and
 the convert deck uses it. A die is trimmed once at typical and 27 C and keeps its code at
 every corner.
 
@@ -152,8 +160,8 @@ minutes on one core in a hand run at tt beside other jobs (2026-12-20). `make BE
 the crossings and rewrites `doc/crossings.rst`, and `make signoff` runs the whole sign-off
 of `signoff/selsar.toml`. CI (`.ci/run`) installs what it uses, runs `make test`, then
 `signoff run` on every configuration in `signoff/`, prints the pending list and its
-minutes. CI took 76 minutes on 8 cores (2026-12-20), of which the spec check of
-selsar.toml took 61 and crossings.toml 15. The midscale bench makes most of selsar.toml's
+minutes. CI took 79 minutes on 8 cores (2026-12-20), of which the spec check of
+selsar.toml took 60 and crossings.toml 18. The midscale bench makes most of selsar.toml's
 runs: the trimmed-die row takes 8 mismatch samples at each of the three corners, and
 each run away from tt finds the comparator's clocked thresholds twice (at tt for the
 code and at the corner) beside two whole-converter conversions.
