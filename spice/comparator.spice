@@ -19,7 +19,7 @@ XM2 nout ref tail vdd sg13_lv_pmos w=48u l=0.5u ng=6
 * output common mode (0.35 V at tt, 0.41 V at res wcs and 85 C) leaves the pair's VSD.
 XR1 pout vss vss rppd w=1u l=29u b=5                     ; 47 kohm, output common mode 0.35 V
 XR2 nout vss vss rppd w=1u l=29u b=5
-XC1 pout vss cap_cmim w=14.2u l=14.2u                    ; 305 fF; XN2's overlaps bring pout near nout's 340 fF
+XC1 pout vss cap_cmim w=14.2u l=14.2u                    ; 305 fF; XN2 adds its overlaps and junctions on pout
 XC2 nout vss cap_cmim w=15u l=15u                        ; 340 fF, pole 9.3 MHz at tt with the latch input
 
 * reference-side neutralization
@@ -28,7 +28,7 @@ XC2 nout vss cap_cmim w=15u l=15u                        ; 340 fF, pole 9.3 MHz 
 * half XM2's width with source and drain on pout, whose two overlaps follow XM2's over the
 * MOS corners; a 38 fF MIM in its place did not, and left 0.279 LSB of tap shift where the
 * cap corner and the MOS corner move apart (ff, 85 C, cap wcs; tap_kick).
-XN2 pout ref pout vdd sg13_lv_pmos w=24u l=0.5u ng=1    ; L as XM2; pout sits at most about 0.3 V above ref, so its channel stays weak
+XN2 pout ref pout vdd sg13_lv_pmos w=24u l=0.5u ng=1    ; same L as XM2, one finger (three stopped tap_kick at tt)
 
 * StrongARM, resets low while clk is high
 * The input pair integrates onto 180 fF at x1 and x2. Its channel noise averages over
