@@ -52,6 +52,15 @@ def inside(boxes, x, y):
     return (boxes[:, 0] <= x) & (x <= boxes[:, 2]) & (boxes[:, 1] <= y) & (y <= boxes[:, 3])
 
 
+def unit_vias(via4, via3, x, y):
+    """A unit's Via4s split into the one down its stack (a Via3 below it) and the others."""
+    reach = cdac_array.UNIT_SIDE_UM / 2 + cdac_array.PLATE_MARGIN
+    under = via4[(abs(via4[:, 0] - x) < reach) & (abs(via4[:, 1] - y) < reach)]
+    stacked = [point for point in under if any(np.hypot(*(via3 - point).T) < 1e-3)]
+    others = [point for point in under if not any(np.hypot(*(via3 - point).T) < 1e-3)]
+    return stacked, others
+
+
 def trace(layout):
     """Net of every unit under the top-plate sheet, followed down to the labelled bus."""
     sheet = top_sheet(layout)
@@ -60,14 +69,12 @@ def trace(layout):
     via3 = layout.centres(VIA3)
     tracks = layout.boxes(METAL3)
     buses = {name: origin for name, (origin, layer) in layout.labels.items() if layer == (50, 25)}
-    reach = cdac_array.UNIT_SIDE_UM / 2 + cdac_array.PLATE_MARGIN
 
     nets = {}
     for x, y in units:
-        under = via4[(abs(via4[:, 0] - x) < reach) & (abs(via4[:, 1] - y) < reach)]
         # one Via4 goes down the unit's stack onto its track, the other ties its skirt
-        stacked = [point for point in under if any(np.hypot(*(via3 - point).T) < 1e-3)]
-        assert len(under) == 2 and len(stacked) == 1, f"unit at {x}, {y} has {len(under)} Via4"
+        stacked, others = unit_vias(via4, via3, x, y)
+        assert len(stacked) == 1 and len(others) == 1, f"unit at {x}, {y} has {len(stacked) + len(others)} Via4"
         track = tracks[inside(tracks, *stacked[0])]
         assert len(track) == 1
         on_track = via3[inside(track[:1].repeat(len(via3), axis=0), via3[:, 0], via3[:, 1])]
@@ -141,14 +148,12 @@ def test_every_unit_is_surrounded_and_dummies_are_shorted(drawn):
 
 def test_every_unit_has_its_skirt_under_the_gaps_above_and_right(drawn):
     sheet = top_sheet(drawn)
+    via4 = drawn.centres(VIA4)
     via3 = drawn.centres(VIA3)
     pitch = cdac_array.PITCH
-    reach = cdac_array.UNIT_SIDE_UM / 2 + cdac_array.PLATE_MARGIN
     skirts = 0
     for x, y in (tuple(point) for point in drawn.centres(MIM) if sheet.contain(point)):
-        vias = [point for point in drawn.centres(VIA4)
-                if abs(point[0] - x) < reach and abs(point[1] - y) < reach
-                and not any(np.hypot(*(via3 - point).T) < 1e-3)]
+        _, vias = unit_vias(via4, via3, x, y)
         assert len(vias) == 1, f"unit at {x}, {y} has {len(vias)} skirt vias"
         pieces = drawn.holding(METAL4, vias[0])
         assert len(pieces) >= 1
