@@ -67,3 +67,26 @@ layout: build/gds/cdac_array.gds
 build/gds/cdac_array.gds: layout/cdac_array.py scripts/gen_cdac_array.py
 	mkdir -p build/gds
 	python3 layout/cdac_array.py -o $@
+
+# datasheet plots from the sign-off runs in build/signoff
+.PHONY: datasheet
+datasheet:
+	python3 scripts/datasheet_plots.py -o doc/img
+
+# controller: cocotb bench and reset test, and the routed layout from the stock flow
+.PHONY: logic-bench flow
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/sar_logic/base
+
+logic-bench:
+	signoff sim $(CONFIG) logic --corner tt --out build/signoff/logic
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+$(FLOW_RESULTS)/6_final.odb: rtl/sar_logic.sv flow/config.mk flow/sar_logic.sdc $(wildcard flow/*.tcl) flow/orfs_run.py
+	python3 flow/orfs_run.py --work build/flow
+
+# OpenSTA's power of the controller against the power bench (a report, not a gate)
+POWER_RUN ?= build/signoff/selsar/spec/power/tt
+.PHONY: power-sta
+power-sta: logic
+	python3 scripts/power_sta.py $(if $(wildcard $(FLOW_RESULTS)/6_final.v),$(FLOW_RESULTS)/6_final.v --spef $(FLOW_RESULTS)/6_final.spef) --run $(POWER_RUN)

@@ -1,30 +1,25 @@
-selsar power: whole converter with the controller as kit gates
-* run.spice, written by the command bench, holds the corner, the gate-level
-* controller, the trim code and VIN. The first conversion follows the idle, so
-* power is averaged over the others.
+selsar power: whole converter with the controller cosimulated, pin power and the logic's inputs
+* run.spice, written by the command bench, holds the corner, the controller,
+* the trim code and VIN. The bench averages the pin power over the window it
+* sets, which leaves out the first conversion after the idle.
+* The bench's buffers on D and DONE sit on VDD and are counted with the pin.
+* D changes once a conversion, so their share is small; it was not measured.
 
 .include run.spice
 .include benches/converter_from_op.inc
 
-* A shunt on every node let the controller alone, as gates, run through clock
-* edges where it had stopped with 'timestep too small'. 1 Tohm draws 1.2 pA at most.
-.options rshunt=1e12
-
-.csparam from={edge0 + 14*tcyc} to={edge0 + conversions*14*tcyc}
 .tran 5n {tstop} 0 50n
 
 .control
-save v(vdd) i(vdd) v(vref) i(vref_src) v(ibias)
+save v(vdd) i(vdd) v(vref) i(vref_src) v(ibias) v(xdut.xcore.clk_i) v(start) v(xdut.xcore.comp)
 run
-let supply = -1e6*v(vdd)*i(vdd)
-let reference = -1e6*v(vref)*i(vref_src)
-* 1 uA flows into the pin, so its power in uW equals the pin voltage
-let bias = v(ibias)
-meas tran supply_uw avg supply from=$&from to=$&to
-meas tran vref_uw avg reference from=$&from to=$&to
-meas tran ibias_uw avg bias from=$&from to=$&to
-let total = supply_uw + vref_uw + ibias_uw
-echo "total_uw = $&total"
+set wr_singlescale
+set wr_vecnames
+wrdata pins.dat v(vdd) i(vdd) v(vref) i(vref_src) v(ibias)
+
+* The logic's inputs as the interface cells see them, on the simulator's own
+* time points, so that the gate run replays each edge as it was.
+wrdata logic_inputs.dat v(xdut.xcore.clk_i) v(start) v(xdut.xcore.comp)
 .endc
 
 .include benches/converter_waves.inc
