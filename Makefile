@@ -68,10 +68,11 @@ build/gds/cdac_array.gds: layout/cdac_array.py scripts/gen_cdac_array.py
 	mkdir -p build/gds
 	python3 layout/cdac_array.py -o $@
 
-# datasheet plots from the sign-off runs in build/signoff
+# datasheet plots and characteristics from the sign-off runs in build/signoff
 .PHONY: datasheet
 datasheet:
 	python3 scripts/datasheet_plots.py -o doc/img
+	python3 scripts/datasheet_tables.py -o doc/characteristics.rst
 
 # controller: cocotb bench and reset test, and the routed layout from the stock flow
 .PHONY: logic-bench flow

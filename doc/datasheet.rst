@@ -176,7 +176,22 @@ that side. Each row names its bench and whether it comes from the schematic (eve
 from its schematic with estimated wire loads, the capacitor array from its extracted
 layout) or from the Python model.
 
+The model's figures are the worst of 200 dies at each corner. Each die has its own draw
+of every bit's and Cfix's capacitance, with the unit sigma taken from 200 separate unit
+MIMs simulated under the kit's mismatch models, and its own comparator thresholds in both
+modes at tt and at the corner. Four whole comparators are simulated with mismatch for
+those thresholds, and the other dies are drawn from a normal fit of the four, so the
+population's tails are a coarse estimate. Comparator noise enters the model as an
+estimate from .noise. ``model/README.md`` gives the model's equations.
+
 .. include:: characteristics.rst
+
+The controller's share of the power (2.82 uW in the gate run at tt) was compared with
+OpenSTA's report_power of the routed controller with its parasitics and the typical
+Liberty, fed with the same conversions as a VCD: OpenSTA gives 7.44 uW, 2.6 times the
+gate run, most of it in the flip-flops' internal power (``make power-sta``, hand run of
+2026-12-20). The reason for that gap has not been found, so the power row's margin
+(26.9 uW against 40 uW) should not be taken as finer than about 5 uW.
 
 Curves
 ------

@@ -24,8 +24,11 @@ wire loads, except where a row names its own run.
      - serious
      - Bootstrapped switch sized on Ron: at most 1 kohm at ss_cold and at most 200 ohm of
        swing over 0.2 V to 0.7 V.
-     - track deck (HD2, HD3, Ron); sndr row once the model exists
-     - Met. Ron at most 618 ohm (ss_cold) with 16 ohm of swing, HD2 at most 10.9 uV rms. The sndr row waits for the model.
+     - track deck (HD2, HD3, Ron); model bench (sndr row), whose model takes Ron(VIN) from
+       a bootstrap run at each corner
+     - Met. Ron at most 618 ohm (ss_cold) with 16 ohm of swing, HD2 at most 10.9 uV rms.
+       The model's SNDR of the worst of 200 dies reads 58.3, 58.5 and 57.7 dB at tt,
+       ss_cold and ff_hot (model bench, CI run of 2026-12-20, model).
    * - DR-2
      - Trim steps of exactly 0.5 LSB leave the span on its 15.5 LSB floor, and segment
        heads pull it below at ss_cold.
@@ -96,15 +99,17 @@ wire loads, except where a row names its own run.
      - serious
      - Idle is SAMPLE low with every bottom plate and REFSEL on VREF, so the boost capacitor
        is recharged for as long as the converter idles.
-     - idle deck, rows idle_switch_open and idle_wake (own); convert deck; logic bench once built
+     - idle deck, rows idle_switch_open and idle_wake (own); convert deck; logic bench
      - Fixed in the controller. The idle deck lets START fall in cycle 1 of a conversion,
        with the switch on, gives two rising edges with START low, stops the clock for 10 ms
        while VIN moves from 0.215 V to 0.689 V, then judges two conversions. SAMPLE falls
        on the first edge that sees START low and reads 0.000 V through the idle; the
        largest code error after it is 1 LSB at tt and ss_cold and 0 at ff_hot (``signoff
        sim`` of the idle bench at each corner, 2026-12-20, schematic). The plan's idle,
-       with the switch on, was not simulated. The check of SAMPLE while START is low in
-       the logic bench is pending with that bench.
+       with the switch on, was not simulated. The logic bench checks SAMPLE low, every
+       bottom plate and REFSEL on VREF and D cleared in every cycle with START low, and
+       START falling in each of the 14 cycles of a conversion, with no failure (logic
+       bench, CI run of 2026-12-20, RTL in Verilator).
 
 Review of the first circuit
 ---------------------------
@@ -195,6 +200,23 @@ Figures name their run. All runs are on the schematic with the drawn array extra
        cdac_array with its bottom plates on VREF through cdac_switch and kit buffers.
      - comp_noise, comp_headroom
      - Done.
+   * - PO-1
+     - The power row had no figure, because the whole converter with the controller as
+       kit gates stops with 'timestep too small' near a clock edge.
+     - serious
+     - The power bench runs the converter with the controller cosimulated, records the
+       clock, START and the comparator stream at the interface cells, and then runs the
+       synthesised gates on transistors alone, driven by that record through copies of
+       the same kit cells. The gate run must publish the converter's codes. The two are
+       added in one command bench.
+     - power bench (power row); OpenSTA's power of the routed controller as a cross-check
+     - Met. 26.87 uW at tt against 40 uW: 22.23 uW at VDD, 1.27 uW at VREF, 0.54 uW at
+       IBIAS and 2.82 uW in the gates with their clock buffer's added load (power bench,
+       CI run of 2026-12-20, schematic with the extracted array). OpenSTA puts the
+       routed controller at 7.44 uW with its parasitics, 2.6 times the gate run, mostly in
+       the flip-flops' internal power from the typical Liberty (``make power-sta``, hand
+       run of 2026-12-20). The cause of that gap is not found. The
+       whole-converter run with the gates inside still stops (failures.rst).
 
 At the crossings, x_tap_kick read 0.279 LSB at ff, 1.32 V, 85 C, res and cap wcs and
 0.255 LSB at 1.08 V against 0.25 LSB in the CI run of 2026-12-20 12:37. The MIM that

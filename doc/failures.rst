@@ -128,7 +128,16 @@ Gate-level power run stops on a clock edge
   0.3 ns of a clock edge's start, before the clock buffer has moved, so no circuit node
   has been found as the cause. The same deck with the controller cosimulated runs through
   with and without the shunt, and reads 22.21 uW at the VDD, VREF and IBIAS pins. The
-  cause is not found; this stays open, and the power row is pending.
+  cause is not found.
+
+  The power bench now splits the run in two, inside one command bench. The converter runs
+  with the controller cosimulated and gives the pin power, and it records the clock, START
+  and the comparator stream at the inputs of the core's interface cells. The synthesised
+  gates then run alone on a supply of their own, driven by that record through copies of
+  the same kit cells and loaded by the interface cells' inputs. The gates publish the same
+  codes as the converter, or the bench fails. The hand run at tt on 2026-12-20 read
+  26.87 uW in all, 2.82 uW of it in the gates and their clock buffer's extra load. The
+  whole-converter run with the gates inside still stops, and its cause is still open.
 
 Dummy ring opened by an offset seam
   The dummy ring's Metal5 was first merged into one polygon and then shrunk. Its keyhole
@@ -273,3 +282,21 @@ Operating point of one mismatch sample fell back to a transient one
   back was not found. The decks that start from the operating point now carry the shunt;
   it draws 0.45 pA from the held top plate. Sample 5 then read 0.46 LSB at ss_cold and
   0.06 LSB at ff_hot in the next CI run.
+
+Model two codes off in the lower half
+  The first model, with the array's capacitance and the comparator's thresholds alone,
+  gave codes 2 to 3 below the transistors in the lower half at tt (dc8, model gap 3) and
+  put the nominal die's untrimmed midscale 2.4 LSB away from the midscale bench. Two terms
+  were missing. When REFSEL moves the preamp's reference from VREF to the tap after a
+  lower-half MSB, the tail node follows it down and pulls 11 fC to 23 fC off the held
+  plate through the input device, and the tap takes the reference input's charge at the
+  same time, up to 0.2 LSB. The switch, the comparator and the top wire also add about
+  130 fF to the plate, and that load changes with the preamp's operating point. The model
+  now takes the toggle's charge and tap shift at three held levels (model_toggle.sp) and
+  the extra load per half (model_top.sp) from runs at the corner. The tt codes of dc8 then
+  matched the transistors exactly, and the model's untrimmed midscale read +0.014 LSB
+  against the transistors' -0.018 LSB (hand runs, 2026-12-20, schematic with the extracted
+  array). The toggle charge falls from 23 fC at 0.2 V to 11.6 fC at 0.45 V, so it bends
+  the lower half, and the model's worst SFDR stays near 63 dB, short of the 70 dB stretch
+  row.
+

@@ -30,7 +30,8 @@ LIMITS = ROOT / "signoff" / "selsar.limits.toml"
 SIZE = (6.4, 4.0)
 DPI = 100
 
-CODE_LINE = re.compile(r"^vin (\S+) V: code (\d+), ideal (\d+)", re.MULTILINE)
+# dc8 prints the model's code between the two
+CODE_LINE = re.compile(r"^vin (\S+) V: code (\d+),(?: model \d+,)? ideal (\d+)", re.MULTILINE)
 
 PLOTS = {}
 
@@ -249,7 +250,7 @@ def cdac_array(runs):
         raise InputError(f"{image} is missing")
     weights = figures(runs.values("cdac_array"), "array_weights")
     worst = max(value for _, value in weights)
-    fig, axes = figure(f"cdac_array as drawn; array_weights bench on the extracted array: worst bit error {worst:.3f} LSB")
+    fig, axes = figure(f"cdac_array as drawn; array_weights (extracted): bit error {worst:.3f} LSB at most")
     axes.imshow(mpimg.imread(image))
     axes.set_axis_off()
     return fig

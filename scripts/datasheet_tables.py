@@ -43,6 +43,29 @@ CHARACTERISTICS = [
      "comp_headroom, schematic"),
     ("Largest terminal-pair voltage of the bootstrap's devices", "V", ["soa", "x_soa"], "max",
      "soa, schematic"),
+    ("Clock cycles between DONE pulses", "cycles", ["conversion_cycles"], "both",
+     "convert, schematic with extracted array"),
+    ("Code error of three conversions from the operating point", "LSB", ["sim_function"], "max",
+     "sim, schematic with extracted array"),
+    ("Code error of two conversions after a 10 ms idle", "LSB", ["idle_wake"], "max",
+     "idle, schematic with extracted array"),
+    ("Sampling switch control through the idle", "V", ["idle_switch_open"], "max",
+     "idle, schematic with extracted array"),
+    ("Largest trim step, 8 mismatch samples", "LSB", ["trim_step_mismatch"], "max", "ladder, schematic"),
+    ("Smallest trim step, 8 mismatch samples", "LSB", ["trim_monotonic_mismatch"], "min", "ladder, schematic"),
+    ("Second harmonic of held values, 95 kHz sine", "uV rms", ["sampling_hd2_stretch"], "max",
+     "track, schematic with extracted array"),
+    ("Largest bit-weight error of the drawn array", "LSB", ["array:array_weights"], "max",
+     "array_weights, extracted array"),
+    ("Logic bench failures", "failures", ["logic_bench"], "max", "logic, RTL in Verilator"),
+    ("Outputs unknown after the first edge with START low", "outputs", ["logic_reset"], "max",
+     "logic, RTL in Icarus"),
+    ("Routing violations of the controller", "violations", ["flow_routing"], "max",
+     "flow, routed controller"),
+    ("Worst setup slack, slow and fast Liberty, 5% derate", "ns", ["flow_setup"], "min",
+     "flow, routed controller"),
+    ("Worst hold slack, slow and fast Liberty, 5% derate", "ns", ["flow_hold"], "min",
+     "flow, routed controller"),
 ]
 
 # figures printed by a deck that no row holds: bench, figure, parameter, unit
@@ -118,8 +141,8 @@ def summary(locked, crossing, keep):
 def number(value):
     if value is None:
         return ""
-    if value == 0:
-        return "0"
+    if value == int(value) and abs(value) < 1000:
+        return f"{int(value)}"
     magnitude = abs(value)
     if magnitude >= 100:
         return f"{value:.0f}"
@@ -127,13 +150,18 @@ def number(value):
         return f"{value:.1f}"
     if magnitude >= 0.01:
         return f"{value:.3g}" if magnitude < 1 else f"{value:.2f}"
+    if magnitude >= 0.001:
+        return f"{value:.2g}"
     return f"{value:.1e}"
 
 
-def table_rows(selsar, crossings, spec_folder):
+def table_rows(selsar, crossings, spec_folder, array=None):
     rows = []
     for parameter, unit, names, keep, source in CHARACTERISTICS:
-        locked = selsar.get(names[0], {})
+        if names[0].startswith("array:"):
+            locked = (array or {}).get(names[0].split(":", 1)[1], {})
+        else:
+            locked = selsar.get(names[0], {})
         crossing = crossings.get(names[1], {}) if len(names) > 1 else {}
         if not locked:
             raise TableError(f"no figures for {names[0]}")
@@ -141,6 +169,8 @@ def table_rows(selsar, crossings, spec_folder):
             raise TableError(f"no figures for {names[1]}")
         low, typ, high = summary(locked, crossing, keep)
         corners = "locked corners and crossings" if crossing else "locked corners"
+        if {corner_name(where) for where in locked} == {"tt"}:
+            corners = "tt"
         rows.append((parameter, number(low), number(typ), number(high), unit, f"{source}, {corners}"))
     for bench, figure, parameter, unit in PRINTED:
         found = printed_figures(spec_folder, bench, figure)
@@ -176,7 +206,7 @@ def render(rows, run_note):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default=str(ROOT / "build" / "signoff"),
-                        help="folder holding the sign-off runs selsar/ and crossings/")
+                        help="folder holding the sign-off runs selsar/, crossings/ and cdac_array/")
     parser.add_argument("-o", "--output", default=str(ROOT / "doc" / "characteristics.rst"))
     parser.add_argument("--note", help="line naming the run, printed above the table")
     args = parser.parse_args(argv)
@@ -184,7 +214,8 @@ def main(argv=None):
     try:
         selsar = read_values(runs / "selsar" / "spec" / "values.csv")
         crossings = read_values(runs / "crossings" / "spec" / "values.csv")
-        rows = table_rows(selsar, crossings, runs / "selsar" / "spec")
+        array = read_values(runs / "cdac_array" / "spec" / "values.csv")
+        rows = table_rows(selsar, crossings, runs / "selsar" / "spec", array)
     except (TableError, OSError) as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)
         return 1

@@ -32,6 +32,12 @@ def test_codes_and_errors_of_a_typed_log():
     assert [code - ideal for _, code, ideal in codes] == [1, 0, -2]
 
 
+def test_dc8_codes_with_the_model_beside_them(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("vin 0.202197 V: code 5, model 5, ideal 4\nvin 0.697803 V: code 1017, model 1018, ideal 1019\n")
+    assert plots.read_codes(log) == [(0.202197, 5, 4), (0.697803, 1017, 1019)]
+
+
 def test_power_parts_of_a_typed_printout():
     parts = plots.read_printed(CASES / "plots_run" / "selsar" / "spec" / "power" / "tt" / "command.log",
                                ["vdd_uw", "logic_uw", "power_uw"])

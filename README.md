@@ -31,11 +31,15 @@ latch output reaches the logic the same way.
 
 ## Results
 
-These figures come from `signoff run` on every configuration in CI on a fresh clone
-(2026-12-20). Every block is simulated from its schematic, with estimated wire loads
+These figures come from `signoff run` on every configuration in CI on a fresh clone of
+commit 2ae64c7 (2026-12-20), which ended SIGNOFF PASS on each. Every block is simulated from its schematic, with estimated wire loads
 between blocks, except the capacitor array, which is drawn and simulated from its
-extracted layout (capacitance only) in every bench. The Python model does not exist yet.
-Rows marked pending are listed in `signoff/pending` with their reason.
+extracted layout (capacitance only) in every bench. Rows marked model come from the
+Python model (`model/`), fed by block runs at the same corner, over 200 dies, each
+trimmed at tt and 27 C and judged at the corner, and give the worst die. The logic rows
+come from RTL simulation and from the stock OpenROAD flow. The datasheet
+(`doc/datasheet.rst`) has the minimum, typical and maximum of each figure over the
+corners and the crossings.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -59,9 +63,15 @@ Rows marked pending are listed in `signoff/pending` with their reason.
 | Tap shift over four lower-half conversions (tap_kick, own) | 0.25 LSB | 0.130 | 0.095 | 0.184 | met |
 | HD2 of held values, 95 kHz sine (sampling_hd2_stretch, own stretch) | 89 uV | 4.3 | 11.0 | 4.6 | met |
 | Largest bit-weight error of the extracted array (array_weights, cdac_array.toml) | 0.05 LSB | 0.007 | 0.006 | 0.008 | met, extracted; drc, lvs and pex pass |
-| Power at typical with the controller as gates (power) | 40 uW | | | | pending: the gate-level run stops on a clock edge |
-| Midscale DNL, SNDR, SFDR, model against transistors | see the limits file | | | | pending: the Python model is not built |
-| Logic bench, reset test, OpenROAD flow | see the limits file | | | | pending: not built |
+| Power at typical, with the logic and VREF current (power) | 40 uW | 26.87 | | | met |
+| Midscale DNL after trim, worst of 200 dies (midscale_dnl, and its 0.5 LSB stretch) | 0.8 LSB | 0.18 | 0.49 | 0.34 | met, model; stretch met |
+| SNDR, -1 dBFS sine near 95 kHz, worst of 200 dies (sndr) | at least 55 dB | 58.3 | 58.5 | 57.7 | met, model |
+| SFDR, same sine (sfdr_stretch) | at least 70 dB | 64.8 | 66.1 | 62.9 | stretch missed, model |
+| Model codes against transistor codes, 8 DC inputs (model_agreement) | 1 LSB | 0 | 1 | 1 | met, model and extracted array |
+| Logic bench around the model, 59,933 checks (logic_bench) | 0 failures | 0 | | | met, RTL in Verilator |
+| Outputs unknown after the first edge with START low (logic_reset) | 0 | 0 | | | met, RTL in Icarus |
+| Routing violations (flow_routing) | 0 | 0 | | | met, routed controller |
+| Worst setup and hold slack, slow and fast Liberty, 5% derate (flow_setup, flow_hold) | at least 0 ns | 9.04, 0.164 | | | met, routed controller |
 
 Each die is trimmed at tt and keeps its code at the corners, where its midscale error
 reads at most 0.46 LSB at ss_cold and 0.58 LSB at ff_hot (8 samples a corner). Part of the
@@ -71,13 +81,16 @@ unit's bottom plate carried a Metal4 skirt under its gaps in place of grounded s
 (doc/failures.rst). Bottom-plate settling at ss_cold reads 88.7 ns, against 81.9 ns before
 the skirts and the comparator change, still under the 90 ns design target. The worst code error at ss_cold (+4 LSB) is the first
 conversion after power-up, 38 us after the supplies rise, while the tap is still waking
-(its time constant gives 67 us to 0.25 LSB at ss_cold, ladder bench). The power row has
-no figure from its bench, because the whole-converter run with the controller as kit
-gates stops with 'timestep too small' near a clock edge (doc/failures.rst). Two hand runs
-at tt put it near 25 uW: 22.21 uW at the VDD, VREF and IBIAS pins from the power deck
-with the controller cosimulated (2026-12-20, schematic), and 2.9 uW for the controller
-alone as kit gates with its clock buffer (2026-12-19, schematic). Neither is a sign-off
-figure.
+(its time constant gives 67 us to 0.25 LSB at ss_cold, ladder bench). The power bench runs the
+converter with its controller cosimulated for the pin power, then the synthesised
+controller as kit gates in a run of its own, driven by the first run's clock, START and
+comparator stream, and adds the two: 22.23 uW at VDD, 1.27 uW at VREF, 0.54 uW at IBIAS
+and 2.82 uW in the gates. OpenSTA puts the routed controller at 7.44 uW (`make power-sta`,
+hand run), 2.6 times the gate run, and the gap is not explained yet. The model's SFDR
+stays under the 70 dB stretch row because the reference toggle after a lower-half MSB
+takes a charge off the held plate that changes with the held level, which bends the lower
+half (doc/failures.rst). The model agrees with the transistors' codes within one code at
+every corner.
 
 The block benches also run at 11 crossings of the specification's ranges
 (`signoff/crossings.toml`: ss hot, ff cold, ff hot at 1.08 V, sf and fs, and the
@@ -139,11 +152,18 @@ The project needs these on the machine (the `chip` machine image has them):
 
 - `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is
   signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
-- ngspice 45 with XSPICE and d_cosim, Verilator 5 and g++ (the controller is cosimulated).
+- ngspice 45 with XSPICE and d_cosim, Verilator 5 and g++ (the controller is cosimulated,
+  and its cocotb testbench runs in Verilator).
+- Icarus Verilog 13 (the controller's reset test, and the gate netlist for the power
+  cross-check).
 - Yosys with read_slang (the controller is synthesised to sg13g2_stdcell for the power bench).
+- OpenROAD with OpenSTA, and OpenROAD-flow-scripts with its ihp-sg13g2 platform under
+  `$FLOW_HOME` (the controller's place and route and its timing).
 - KLayout, Magic and Netgen, which `signoff` runs for the array's DRC, LVS and extraction.
 - The IHP SG13G2 kit (ihp-sg13g2) under `$PDK_ROOT`.
-- Python 3.11 with the packages in `requirements.txt` (gdstk draws the array), and GNU make.
+- Python 3.11 with the packages in `requirements.txt` (numpy for the model, gdstk draws
+  the array, cocotb drives the logic bench, matplotlib draws the datasheet's plots), and
+  GNU make.
 
 ## Getting started
 
@@ -160,11 +180,18 @@ minutes on one core in a hand run at tt beside other jobs (2026-12-20). `make BE
 the crossings and rewrites `doc/crossings.rst`, and `make signoff` runs the whole sign-off
 of `signoff/selsar.toml`. CI (`.ci/run`) installs what it uses, runs `make test`, then
 `signoff run` on every configuration in `signoff/`, prints the pending list and its
-minutes. CI took 79 minutes on 8 cores (2026-12-20), of which the spec check of
-selsar.toml took 60 and crossings.toml 18. The midscale bench makes most of selsar.toml's
-runs: the trimmed-die row takes 8 mismatch samples at each of the three corners, and
+minutes. CI took 107 minutes on 8 cores (2026-12-20), and every configuration ended SIGNOFF
+PASS. In selsar.toml the spec check took 71 minutes and the three planted faults 17 (the
+array fault reruns the model bench at every corner), and crossings.toml took 18. The midscale bench makes most of
+the spec check's runs: the trimmed-die row takes 8 mismatch samples at each of the three corners, and
 each run away from tt finds the comparator's clocked thresholds twice (at tt for the
 code and at the corner) beside two whole-converter conversions.
+
+`make logic-bench` runs the controller's cocotb testbench and its reset test, `make flow`
+places and routes the controller into `build/flow/`, and `make power-sta` compares
+OpenSTA's power of the controller with the power bench's gate run. `make datasheet`
+redraws `doc/img/` and rewrites `doc/characteristics.rst` from the runs that `signoff run`
+of each configuration in `signoff/` leaves in `build/signoff/`.
 
 The midscale bench prints a bracket check of its computed error when asked:
 `SELSAR_MIDSCALE_CHECK=1 signoff sim signoff/selsar.toml midscale --corner tt --samples 0`
@@ -178,8 +205,11 @@ unless they give the codes either side.
 | `spice/` | one subcircuit a block; `selsar_core.spice` is the top with estimated wire loads between blocks and the interface cells, `selsar_cosim.spice` adds the cosimulated controller and `selsar_gates.spice` the synthesised one |
 | `layout/` | `cdac_array.py`, the gdstk script that draws the unit array, and `cdac_array.png`, its picture |
 | `rtl/` | `sar_logic.sv`, the controller, and `sar_cosim.v`, its d_cosim wrapper |
-| `benches/` | ngspice decks and their include files, the scripts of the command benches (dc8, midscale, sim, power) and their shared runner `selsar_run.py`, the clocked comparator thresholds (`thresholds.py`), and the post scripts |
-| `scripts/` | `gen_cdac_array.py` writes `spice/cdac_array.spice`; `gates_to_spice.py` turns Yosys gates into a subcircuit; `crossings_table.py` writes `doc/crossings.rst` |
+| `tb/` | the controller's cocotb testbench and its Icarus reset test |
+| `flow/` | the controller's configuration, constraints and run script for the stock OpenROAD flow |
+| `model/` | the Python model of the converter (`model/README.md` gives its equations) |
+| `benches/` | ngspice decks and their include files, the scripts of the command benches (dc8, midscale, sim, power, model, logic, flow) and their shared runner `selsar_run.py`, the clocked comparator thresholds (`thresholds.py`), and the post scripts |
+| `scripts/` | `gen_cdac_array.py` writes `spice/cdac_array.spice`; `gates_to_spice.py` turns Yosys gates into a subcircuit; `crossings_table.py` writes `doc/crossings.rst`; `datasheet_plots.py` and `datasheet_tables.py` write the datasheet's plots and its table; `power_sta.py` is the OpenSTA power cross-check |
 | `signoff/` | `selsar.toml` (the locked rows with our own), the locked `selsar.limits.toml`, `crossings.toml` (block benches at the crossings), `cdac_array.toml` (the drawn array) and `pending` |
-| `tests/` | tests of the measurement scripts and the layout script; `cases/` holds their inputs and `faults/` the planted faults |
-| `doc/` | `design_review.rst` (review table), `failures.rst` (design failures with cause and fix) and `crossings.rst` (generated) |
+| `tests/` | tests of the measurement scripts, the model, the layout script and the plot scripts; `cases/` holds their inputs and `faults/` the planted faults |
+| `doc/` | `datasheet.rst` with `characteristics.rst` (generated) and `img/` (generated plots), `design_review.rst` (review table), `failures.rst` (design failures with cause and fix) and `crossings.rst` (generated) |
