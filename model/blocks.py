@@ -116,19 +116,11 @@ def noise(folder, header, netlist):
 
 def corner(folder, header, netlist, tag, seed):
     """Every block figure the model needs at one corner except the comparator offsets."""
+    found = dc(folder, header, netlist, tag)
     part = os.path.join(folder, tag)
-    os.makedirs(part, exist_ok=True)
-    selsar_run.write_spiceinit(part)
-    found = {}
-    found.update(array(part, header, netlist))
-    found.update(taps(part, header, netlist))
     found.update(ron(part, header, netlist))
-    found.update(hold(part, header, netlist))
-    found.update(top(part, header, netlist))
-    found.update(toggle(part, header, netlist))
     found.update(noise(part, header, netlist))
     found["unit_sigma"], _ = unit_sigma(part, mismatch_header(header, seed))
-    found["temperature_c"] = header_temperature(header)
     return found
 
 
