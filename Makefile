@@ -69,10 +69,14 @@ build/gds/cdac_array.gds: layout/cdac_array.py scripts/gen_cdac_array.py
 	python3 layout/cdac_array.py -o $@
 
 # datasheet plots and characteristics from the sign-off runs in build/signoff
-.PHONY: datasheet
+.PHONY: datasheet timing
 datasheet:
 	python3 scripts/datasheet_plots.py -o doc/img
 	python3 scripts/datasheet_tables.py -o doc/characteristics.rst
+
+# CPU and wall minutes of the sign-off runs, for the README and doc/signoff_time.rst
+timing:
+	python3 scripts/signoff_time.py build/signoff/selsar build/signoff/crossings build/signoff/cdac_array --readme README.md --detail doc/signoff_time.rst
 
 # controller: cocotb bench and reset test, and the routed layout from the stock flow
 .PHONY: logic-bench flow

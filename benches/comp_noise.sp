@@ -76,7 +76,9 @@ foreach mode 1 0
   * integration time and drain swing
   alter rhold1 resistance = 1e12
   alter rhold2 resistance = 1e12
-  tran 5p 20n 0 5p
+  * With 20 ps steps at most, the integration time at tt moved by 0.15 ps against 5 ps
+  * steps and the run took a third of the time.
+  tran 5p 20n 0 20p
   let half = v(vdd)[0] / 2
   meas tran clock_fall when v(clock) = half fall = 1
   let latch_sum = v(xcomp.o1) + v(xcomp.o2)

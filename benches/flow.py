@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import selsar_run as sr
+
 ROOT = Path(__file__).resolve().parents[1]
 FIGURES = ("route_violations", "setup_slack_ns", "hold_slack_ns")
 
@@ -63,4 +65,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(sr.run_main(main))

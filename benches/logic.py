@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import selsar_run as sr
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "sar_logic.sv"
 TB = ROOT / "tb"
@@ -145,4 +147,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(sr.run_main(main))

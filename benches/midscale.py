@@ -22,7 +22,7 @@ def bracket_check(folder, header, netlist, trim, error, parts):
     step = BRACKET_LSB * sr.LSB
     values = [lower - step, lower + step, upper - step, upper + step]
     expected = [510, 511, 511, 512]
-    _, rows = sr.conversions(folder, header, netlist, values, trim)
+    _, rows = sr.conversions(sr.run_folder(folder, "check"), header, netlist, values, trim)
     got = [code for _, code, _ in rows]
     for value, code, want in zip(values, got, expected):
         print(f"check vin {value:.6f} V: code {code}, expected {want}")
@@ -34,7 +34,7 @@ def main():
     check = os.environ.get("SELSAR_MIDSCALE_CHECK") == "1"
     try:
         typical = sr.typical_header(header)
-        ideal, parts = sr.midscale_trim(folder, typical, netlist)
+        ideal, parts = sr.midscale_trim(folder / "typical", typical, netlist)
         trim = sr.nearest_code(ideal)
         print(f"typical: midscale error {parts['error_v'] / sr.LSB:+.3f} LSB at code {parts['trim']}, "
               f"offsets {parts['offset_upper_v'] * 1e3:+.3f} and {parts['offset_lower_v'] * 1e3:+.3f} mV")
@@ -43,7 +43,7 @@ def main():
             # At typical the die is the one just measured, so its error moves by the measured step.
             error, held = parts["error_v"] - (trim - parts["trim"]) * parts["step_v"], parts
         else:
-            error, held = sr.midscale_error(folder, header, netlist, trim)
+            error, held = sr.midscale_error(folder / "corner", header, netlist, trim)
         print(f"corner: midscale error {error / sr.LSB:+.3f} LSB at code {trim}, "
               f"offsets {held['offset_upper_v'] * 1e3:+.3f} and {held['offset_lower_v'] * 1e3:+.3f} mV, "
               f"switch step {held['pedestal_v'] / sr.LSB:+.3f} LSB")
@@ -61,4 +61,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(sr.run_main(main))

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """model: block runs at the corner and at typical feed the converter model over a population of dies."""
 import json
-import resource
 import sys
 from pathlib import Path
 
@@ -21,11 +20,8 @@ POPULATION_SEED = 7
 
 
 def offsets(folder, header, netlist, tag):
-    found = comparators.run(folder, blocks.mismatch_header(header, MISMATCH_SEED), netlist, COMPARATORS,
-                            name=f"comparators_{tag}")
-    for number, (high, low) in enumerate(found):
-        print(f"{tag}: comparator {number} thresholds {high * 1e3:+.3f} mV (VREF) and {low * 1e3:+.3f} mV (tap)")
-    return found
+    return comparators.run(folder, blocks.mismatch_header(header, MISMATCH_SEED), netlist, COMPARATORS,
+                           name=f"comparators_{tag}")
 
 
 def main():
@@ -33,14 +29,28 @@ def main():
     typical_header = sr.typical_header(header)
     at_typical = header == typical_header
     try:
-        corner = blocks.corner(folder, header, netlist, "corner", MISMATCH_SEED)
-        # the trim needs only what a DC conversion needs
-        typical = corner if at_typical else blocks.dc(folder, typical_header, netlist, "typical")
+        # every block run at the corner and, away from tt, at typical, side by side
+        tasks = [
+            lambda: blocks.corner(folder, header, netlist, "corner", MISMATCH_SEED),
+            lambda: offsets(sr.run_folder(folder, "comparators_corner"), header, netlist, "corner"),
+        ]
         if not at_typical:
-            typical["unit_sigma"], _ = blocks.unit_sigma(folder, blocks.mismatch_header(typical_header,
-                                                                                       MISMATCH_SEED))
-        corner_offsets = offsets(folder, header, netlist, "corner")
-        typical_offsets = corner_offsets if at_typical else offsets(folder, typical_header, netlist, "typical")
+            # the trim needs only what a DC conversion needs
+            tasks += [
+                lambda: blocks.dc(folder, typical_header, netlist, "typical"),
+                lambda: blocks.unit_sigma(sr.run_folder(folder, "units_typical"),
+                                          blocks.mismatch_header(typical_header, MISMATCH_SEED)),
+                lambda: offsets(sr.run_folder(folder, "comparators_typical"), typical_header, netlist, "typical"),
+            ]
+        results = sr.parallel(*tasks)
+        corner, corner_offsets = results[:2]
+        if at_typical:
+            typical, typical_offsets = corner, corner_offsets
+        else:
+            typical, (typical["unit_sigma"], _), typical_offsets = results[2:]
+        for tag, found in (("corner", corner_offsets), ("typical", typical_offsets)):
+            for number, (high, low) in enumerate(found):
+                print(f"{tag}: comparator {number} thresholds {high * 1e3:+.3f} mV (VREF) and {low * 1e3:+.3f} mV (tap)")
 
         # the nominal die's figures carry the mean of the measured comparators
         for figures, found in ((corner, corner_offsets), (typical, typical_offsets)):
@@ -70,10 +80,8 @@ def main():
               f"{value:.3f} {unit}")
         print(f"{name} = {value:.4f}")
 
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_minutes = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(sr.run_main(main))

@@ -2,7 +2,6 @@
 """power: pin power of the converter with its controller cosimulated, plus the controller as kit gates."""
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -165,11 +164,6 @@ def kit_subset(netlist_text):
     return "\n".join(chosen.values()) + "\n"
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def converter_run(folder, header, netlist, values):
     log, rows = sr.conversions(folder, header, netlist, values, NOMINAL_TRIM, deck="power")
     for vin, code, ideal in rows:
@@ -186,7 +180,7 @@ def gate_run(folder, header, netlist, start, stop, vdd):
     run = [header.rstrip(), f".include {netlist}", f".include {folder / 'kit_cells.spice'}",
            f".include {GATES}", f".param tstop={stop:.6e} maxstep={GATE_MAX_STEP:.3e}", *sources]
     (folder / "gates_run.spice").write_text("\n".join(run) + "\n")
-    sr.run_deck(folder, "power_gates", (sr.ROOT / "benches" / "power_gates.sp").read_text(), minutes=40)
+    sr.run_deck(folder, "power_gates", (sr.ROOT / "benches" / "power_gates.sp").read_text(), minutes=60)
     waves = read_columns(folder / "gates.dat", list(SUPPLIES.values()) + GATE_CODES)
     return logic_power(waves, vdd, start, stop), gate_codes(waves, vdd, sr.PERIOD)
 
@@ -202,14 +196,14 @@ def main():
             raise sr.RunError(f"{GATES} is missing; run make logic")
         vdd = sr.header_vdd(header)
 
-        cpu = cpu_seconds()
+        cpu = sr.cpu_seconds()
         rows = converter_run(folder, header, netlist, values)
         pins = pin_power(read_columns(folder / "pins.dat", ["v(vdd)", "i(vdd)", "v(vref)", "i(vref_src)", "v(ibias)"]),
                          start, stop)
-        converter_cpu = cpu_seconds() - cpu
+        converter_cpu = sr.cpu_seconds() - cpu
 
         logic, codes = gate_run(folder, header, netlist, start, stop, vdd)
-        gates_cpu = cpu_seconds() - cpu - converter_cpu
+        gates_cpu = sr.cpu_seconds() - cpu - converter_cpu
         if codes != [code for _, code, _ in rows]:
             raise sr.RunError(f"gates published {codes}, the converter {[code for _, code, _ in rows]}")
         power = total_power({**pins, **logic})
@@ -233,4 +227,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(sr.run_main(main))

@@ -2,7 +2,10 @@
 """Decks and ngspice runs for the command benches (dc8, midscale, power)."""
 import os
 import re
+import resource
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +17,8 @@ ROOT = Path(__file__).resolve().parents[1]
 LSB = 0.5 / 1024
 VREF = 0.45
 PERIOD = 1 / 2.8e6
+# ngspice runs of one bench at once, however deep its tasks nest
+SIMULATIONS = threading.BoundedSemaphore(os.cpu_count() or 1)
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -48,6 +53,43 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def run_folder(folder, name):
+    """A subfolder of its own for one ngspice run, so that runs in parallel share no files."""
+    path = Path(folder) / name
+    path.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(path)
+    return path
+
+
+def parallel(*tasks):
+    """Results of independent tasks, in order, each run in a thread of its own.
+
+    A thread only waits on its ngspice, which runs single-threaded, and run_deck lets no
+    more ngspice runs go at once than there are cores, however the tasks nest. A failed
+    task stops those not yet started.
+    """
+    pool = ThreadPoolExecutor(max_workers=len(tasks) or 1)
+    try:
+        futures = [pool.submit(task) for task in tasks]
+        return [future.result() for future in futures]
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+def cpu_seconds():
+    """User and system CPU of this process and of every process it ran and waited for."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
+
+
+def run_main(main):
+    """A command bench's exit status; its CPU is printed last, whether it passed or not."""
+    try:
+        return main()
+    finally:
+        print(f"cpu_seconds: {cpu_seconds():.1f}", flush=True)
+
+
 def bench_inputs():
     """A command bench's run folder, its corner's model header and its cells' netlist."""
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -66,7 +108,7 @@ def failures(log):
     ]
 
 
-def run_deck(folder, name, text, minutes=15):
+def run_deck(folder, name, text, minutes=30):
     """Run one deck in folder; return its log.
 
     Any ngspice error fails the bench, and so does an operating point that fell back
@@ -76,9 +118,10 @@ def run_deck(folder, name, text, minutes=15):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60
-        )
+        with SIMULATIONS:
+            result = subprocess.run(
+                ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60
+            )
     except subprocess.TimeoutExpired as error:
         raise RunError(f"{name}: ngspice timed out") from error
     log = result.stdout + result.stderr
@@ -134,7 +177,7 @@ def run_file(header, netlist, trim, values=(), logic=None):
     return "\n".join(lines) + "\n"
 
 
-def run_bench_deck(folder, deck, run_text, name=None, minutes=15):
+def run_bench_deck(folder, deck, run_text, name=None, minutes=30):
     """Run benches/DECK.sp in folder with run_text as its run.spice; return the log."""
     folder = Path(folder)
     (folder / "run.spice").write_text(run_text)
@@ -142,7 +185,7 @@ def run_bench_deck(folder, deck, run_text, name=None, minutes=15):
     return run_deck(folder, name or deck, text, minutes)
 
 
-def conversions(folder, header, netlist, values, trim, deck="conversions", logic=None, minutes=25):
+def conversions(folder, header, netlist, values, trim, deck="conversions", logic=None, minutes=60):
     """Run a whole-converter deck from the operating point; return its log and (vin, code, ideal) rows."""
     log = run_bench_deck(folder, deck, run_file(header, netlist, trim, values, logic), minutes=minutes)
     return log, codes(folder, len(values), header_vdd(header))
@@ -176,13 +219,17 @@ def midscale_error(folder, header, netlist, trim=16):
     """
     # 6.5 LSB below VREF keeps a die with a few mV of comparator offset in the lower half
     vin = VREF - 6.5 * LSB
-    log, ((_, code, _),) = conversions(folder, header, netlist, [vin], trim, deck="midscale")
+    conversion_folder = run_folder(folder, "conversion")
+    threshold_folder = run_folder(folder, "thresholds")
+    (log, ((_, code, _),)), (offset_upper, offset_lower) = parallel(
+        lambda: conversions(conversion_folder, header, netlist, [vin], trim, deck="midscale"),
+        lambda: thresholds.thresholds(threshold_folder, header, netlist, trim),
+    )
     if code >= 512:
         raise RunError(f"midscale conversion landed in the upper half (code {code})")
     grounded = code | 1
     held = measured(log, "top_held")
     residue = measured(log, "top_last") - measured(log, "tap_last")
-    offset_upper, offset_lower = thresholds.thresholds(folder, header, netlist, trim)
     transition = held - (residue - offset_lower) + (511 - grounded) * LSB
     vref = measured(log, "vref_pin")
     error = vref + offset_upper - transition - LSB
@@ -193,8 +240,10 @@ def midscale_error(folder, header, netlist, trim=16):
 
 def midscale_trim(folder, header, netlist, trim=16):
     """Ideal fractional trim code from one measured midscale error: code used + error / step."""
-    error, parts = midscale_error(folder, header, netlist, trim)
-    step = tap_step(folder, header, netlist, trim)
+    (error, parts), step = parallel(
+        lambda: midscale_error(folder, header, netlist, trim),
+        lambda: tap_step(run_folder(folder, "taps"), header, netlist, trim),
+    )
     return trim + error / step, dict(parts, error_v=error, step_v=step, trim=trim)
 
 

@@ -241,7 +241,7 @@ def run(folder, text):
     path = Path(folder) / "thresholds.log"
     path.unlink(missing_ok=True)
     try:
-        return sr.run_deck(folder, "thresholds", text, minutes=30)
+        return sr.run_deck(folder, "thresholds", text, minutes=60)
     except sr.RunError as error:
         if not path.exists():
             raise

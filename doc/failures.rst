@@ -300,3 +300,17 @@ Model two codes off in the lower half
   the lower half, and the model's worst SFDR stays near 63 dB, short of the 70 dB stretch
   row.
 
+
+Whole-converter decks at reltol 1e-3
+  One conversion from the operating point at tt took 66 s of CPU at reltol 1e-3 against
+  115 s at 1e-4 (4,438 against 9,195 time points), and the held plate's readings moved by
+  about 1 uV. Whole decks did not hold their codes, though. The convert deck at tt gave
+  1022 for 0.700488 V and 2 for 0.200732 V, against 1023 and 1 at 1e-4, and dc8 gave 700
+  for 0.542041 V against 699, which moved its endpoint error from 1.013 to 1.371 LSB. Those
+  inputs sit near the converter's own transitions, and the comparator's decision near
+  balance follows the solver's path: the clocked thresholds of the nominal die at tt moved
+  by up to 100 uV with method trap, and at reltol 1e-3 the bisection met decisions that
+  were not monotonic in the input. Every code has to stay as it was, so the whole-converter
+  and threshold decks keep method gear at reltol 1e-4. ngspice's bypass option saved
+  nothing on a conversion. (signoff sim runs and single decks at tt, 2026-12-21, schematic
+  with the extracted array.)

@@ -37,7 +37,7 @@ def deck_text(deck, header, netlist):
     return "\n".join([lines[0], header.rstrip(), f".include {netlist}"] + lines[1:]) + "\n"
 
 
-def run(folder, deck, header, netlist, name=None, minutes=15):
+def run(folder, deck, header, netlist, name=None, minutes=30):
     return selsar_run.run_deck(folder, name or deck, deck_text(deck, header, netlist), minutes)
 
 
@@ -116,11 +116,16 @@ def noise(folder, header, netlist):
 
 def corner(folder, header, netlist, tag, seed):
     """Every block figure the model needs at one corner except the comparator offsets."""
-    found = dc(folder, header, netlist, tag)
     part = os.path.join(folder, tag)
-    found.update(ron(part, header, netlist))
-    found.update(noise(part, header, netlist))
-    found["unit_sigma"], _ = unit_sigma(part, mismatch_header(header, seed))
+    found, ron_figures, noise_figures, (sigma, _) = selsar_run.parallel(
+        lambda: dc(folder, header, netlist, tag),
+        lambda: ron(selsar_run.run_folder(part, "ron"), header, netlist),
+        lambda: noise(selsar_run.run_folder(part, "noise"), header, netlist),
+        lambda: unit_sigma(selsar_run.run_folder(part, "units"), mismatch_header(header, seed)),
+    )
+    found.update(ron_figures)
+    found.update(noise_figures)
+    found["unit_sigma"] = sigma
     return found
 
 
@@ -135,14 +140,13 @@ def dc(folder, header, netlist, tag="model"):
     """The figures a DC conversion needs: array, taps, turn-off step and off currents, the
     top plate's load and the reference toggle."""
     part = os.path.join(folder, tag)
-    os.makedirs(part, exist_ok=True)
-    selsar_run.write_spiceinit(part)
+    runs = {"array": array, "taps": taps, "hold": hold, "top": top, "toggle": toggle}
     found = {}
-    found.update(array(part, header, netlist))
-    found.update(taps(part, header, netlist))
-    found.update(hold(part, header, netlist))
-    found.update(top(part, header, netlist))
-    found.update(toggle(part, header, netlist))
+    for figures in selsar_run.parallel(*[
+        (lambda name=name, run=run: run(selsar_run.run_folder(part, name), header, netlist))
+        for name, run in runs.items()
+    ]):
+        found.update(figures)
     found["temperature_c"] = header_temperature(header)
     return found
 
@@ -187,14 +191,18 @@ def toggle(folder, header, netlist):
     text = deck_text("model_toggle", header, netlist)
     if ".param hold=0.45 walk=0 " not in text or "vtop top 0 pwl(0 {hold})" not in text:
         raise RunError("model_toggle.sp has no hold parameter or TOP source")
-    charges, shifts = [], []
+    decks = []
     for number, level in enumerate(TOGGLE_LEVELS):
         held = text.replace(".param hold=0.45 ", f".param hold={level} ")
-        log = selsar_run.run_deck(folder, f"model_toggle{number}", held)
-        charges.append(measured(log, "toggle_charge_c"))
-
         path = search_path(level, selsar_run.PERIOD, selsar_run.PERIOD)
         walking = held.replace("walk=0 ", "walk=1 ").replace("vtop top 0 pwl(0 {hold})", f"vtop top 0 pwl({path})")
-        log = selsar_run.run_deck(folder, f"model_walk{number}", walking)
-        shifts.append(measured(log, "toggle_tap_shift_v"))
+        decks += [(f"model_toggle{number}", held, "toggle_charge_c"), (f"model_walk{number}", walking, "toggle_tap_shift_v")]
+
+    # each deck in a folder of its own, since they run side by side
+    values = selsar_run.parallel(*[
+        (lambda name=name, deck=deck, figure=figure:
+         measured(selsar_run.run_deck(selsar_run.run_folder(folder, name), name, deck), figure))
+        for name, deck, figure in decks
+    ])
+    charges, shifts = values[0::2], values[1::2]
     return {"toggle_vin_v": list(TOGGLE_LEVELS), "toggle_charge_c": charges, "toggle_tap_v": shifts}

@@ -197,7 +197,7 @@ def offsets(log, count):
     return [(threshold(trials["high"]), threshold(trials["low"])) for trials in parse(log, count)]
 
 
-def run(folder, header, netlist, count, name="comparators", trim=16, minutes=20):
+def run(folder, header, netlist, count, name="comparators", trim=16, minutes=45):
     """Offsets of count comparators, allowing the deck's own retries of a stopped transient."""
     path = Path(folder) / f"{name}.log"
     path.unlink(missing_ok=True)

@@ -140,3 +140,66 @@ def test_bench_inputs_read_the_run_and_fail_without_it(tmp_path, monkeypatch):
 def test_nearest_code_rounds_and_holds_the_range():
     assert sr.nearest_code(15.49) == 15 and sr.nearest_code(15.51) == 16
     assert sr.nearest_code(-2.3) == 0 and sr.nearest_code(40.0) == 31
+
+
+def test_parallel_gives_results_in_task_order():
+    import time
+
+    def slow(value, seconds):
+        time.sleep(seconds)
+        return value
+
+    assert sr.parallel(lambda: slow("first", 0.2), lambda: slow("second", 0.0)) == ["first", "second"]
+    assert sr.parallel(lambda: slow("first", 0.0), lambda: slow("second", 0.2)) == ["first", "second"]
+
+
+def test_parallel_passes_a_failure_on():
+    def fails():
+        raise sr.RunError("stopped")
+
+    with pytest.raises(sr.RunError, match="stopped"):
+        sr.parallel(lambda: 1, fails)
+
+
+def test_nested_tasks_run_no_more_simulations_than_cores(tmp_path, monkeypatch):
+    import os
+    import subprocess
+    import threading
+    import time
+
+    lock = threading.Lock()
+    running = {"now": 0, "most": 0}
+
+    def fake_ngspice(command, cwd, **options):
+        with lock:
+            running["now"] += 1
+            running["most"] = max(running["most"], running["now"])
+        time.sleep(0.05)
+        with lock:
+            running["now"] -= 1
+        return subprocess.CompletedProcess(command, 0, "done\n", "")
+
+    monkeypatch.setattr(sr.subprocess, "run", fake_ngspice)
+    cores = os.cpu_count() or 1
+    deck = lambda index: (lambda: sr.run_deck(sr.run_folder(tmp_path, f"run{index}"), "deck", "* deck\n"))
+    groups = [lambda first=first: sr.parallel(*[deck(first + index) for index in range(cores)])
+              for first in range(0, 3 * cores, cores)]
+    assert len(sum(sr.parallel(*groups), [])) == 3 * cores
+    assert running["most"] == cores
+
+
+@pytest.mark.parametrize("status", [0, 1])
+def test_cpu_line_follows_the_bench(capsys, status):
+    assert sr.run_main(lambda: print("figure = 2") or status) == status
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "figure = 2"
+    assert lines[-1].startswith("cpu_seconds: ") and float(lines[-1].split()[1]) > 0
+
+
+def test_cpu_line_printed_when_a_bench_crashes(capsys):
+    def crashes():
+        raise ValueError("garbled")
+
+    with pytest.raises(ValueError):
+        sr.run_main(crashes)
+    assert capsys.readouterr().out.startswith("cpu_seconds: ")
