@@ -34,9 +34,7 @@ Xswitch b8 b7 b6 b5 b4 b3 b2 b1 b0 dac8 dac_low dac_low dac_low dac_low dac_low 
 set num_threads=1
 save vin top sample vdd vss xdut.sample_b xdut.delay_mid xdut.plate_reset xdut.gate xdut.well
 + xdut.boost_top xdut.boost_bottom xdut.turn_on xdut.gate_discharge
-* The 0.2 ns print step alone would also cap the time step over all 6.6 us. The peaks
-* follow the 200 ps edges, where the breakpoints keep the steps short anyway.
-tran 0.2n 6.6u 0 5n
+tran 0.2n 6.6u
 
 * terminals d g s b of every device in the block
 set name = ( invn invp dln1 dlp1 dln2 dlp2 sw wellin welloff botin keep casc charge on botoff start stop off )

@@ -18,6 +18,8 @@ STEPS = 13
 SPAN = 0.010
 PRIOR = 0.002
 MODES = ("high", "low")
+# REFSEL level of each mode in the deck's control loop
+MODE_NUMBERS = {"high": "1", "low": "0"}
 SIGNS = ("+", "-")
 
 DECK = """\
@@ -84,7 +86,7 @@ set judged_read = $&judged_read
 set stop = $&stop
 set stop_check = $&stop_check
 
-foreach mode 1 0
+foreach mode {modes}
   set name = high
   if $mode = 0
     set name = low
@@ -154,10 +156,11 @@ TRIAL = re.compile(
 )
 
 
-def deck(header, netlist, trim=16):
+def deck(header, netlist, trim=16, modes=MODES):
     return DECK.format(
         header=header, netlist=netlist, period=f"{sr.PERIOD:.9e}", trim=sr.trim_sources(trim),
         prior=PRIOR, delay=f"{sr.PERIOD + 2e-9:.9e}", span=SPAN, steps=STEPS,
+        modes=" ".join(MODE_NUMBERS[mode] for mode in modes),
     )
 
 
@@ -253,6 +256,14 @@ def run(folder, text):
 
 
 def thresholds(folder, header, netlist, trim=16):
-    """(upper_v, lower_v): whole-comparator thresholds with REFSEL high and low."""
-    upper, lower, _ = summarize(run(folder, deck(header, netlist, trim)))
+    """(upper_v, lower_v): whole-comparator thresholds with REFSEL high and low.
+
+    Each mode runs in a deck of its own, side by side. Its trials came out the same to
+    the last digit as in one deck that runs both modes in turn.
+    """
+    logs = sr.parallel(*[
+        (lambda mode=mode: run(sr.run_folder(folder, mode), deck(header, netlist, trim, modes=(mode,))))
+        for mode in MODES
+    ])
+    upper, lower, _ = summarize("\n".join(logs))
     return upper, lower

@@ -69,7 +69,7 @@ set judged_read = $&judged_read
 set stop = $&stop
 set stop_check = $&stop_check
 
-foreach mode 1 0
+foreach mode {modes}
   set name = high
   if $mode = 0
     set name = low
@@ -132,7 +132,7 @@ DECISION = """\
 TRIAL = re.compile(r"^trial (\d+) (high|low) (\d+) (\S+) ([01])(?:\.0+)? (\S+)\s*$", re.MULTILINE)
 
 
-def deck(header, netlist, count, trim=16):
+def deck(header, netlist, count, trim=16, modes=MODES):
     if count < 1:
         raise RunError("no comparators to bisect")
     values = dict(period=f"{sr.PERIOD:.9e}", span=SPAN, steps=STEPS)
@@ -144,6 +144,7 @@ def deck(header, netlist, count, trim=16):
         resets="\n".join(RESET.format(k=k, **values) for k in indices),
         levels="\n".join(LEVEL.format(k=k) for k in indices),
         decisions="\n".join(DECISION.format(k=k) for k in indices),
+        modes=" ".join(thresholds.MODE_NUMBERS[mode] for mode in modes),
         **values,
     )
     return text
@@ -197,12 +198,12 @@ def offsets(log, count):
     return [(threshold(trials["high"]), threshold(trials["low"])) for trials in parse(log, count)]
 
 
-def run(folder, header, netlist, count, name="comparators", trim=16, minutes=45):
-    """Offsets of count comparators, allowing the deck's own retries of a stopped transient."""
+def run_mode(folder, header, netlist, count, name, trim, minutes, mode):
+    """One mode's log, allowing the deck's own retries of a stopped transient."""
     path = Path(folder) / f"{name}.log"
     path.unlink(missing_ok=True)
     try:
-        log = sr.run_deck(folder, name, deck(header, netlist, count, trim), minutes=minutes)
+        return sr.run_deck(folder, name, deck(header, netlist, count, trim, modes=(mode,)), minutes=minutes)
     except sr.RunError as error:
         if not path.exists():
             raise
@@ -210,4 +211,13 @@ def run(folder, header, netlist, count, name="comparators", trim=16, minutes=45)
         if not thresholds.RETRY.search(log):
             raise RunError(str(error)) from error
         thresholds.accept_retries(log)
-    return offsets(log, count)
+        return log
+
+
+def run(folder, header, netlist, count, name="comparators", trim=16, minutes=45):
+    """Offsets of count comparators, each mode in a deck of its own, side by side."""
+    logs = sr.parallel(*[
+        (lambda mode=mode: run_mode(sr.run_folder(folder, mode), header, netlist, count, name, trim, minutes, mode))
+        for mode in MODES
+    ])
+    return offsets("\n".join(logs), count)

@@ -27,6 +27,7 @@ class Run:
     cpu: float
     wall: float
     start: float
+    measured: bool = True
 
 
 @dataclass
@@ -38,9 +39,16 @@ class Configuration:
     span: float
     stamp: float
 
+    def all_runs(self):
+        return self.runs + [fault for fault, _ in self.faults]
+
     @property
     def cpu(self):
-        return sum(run.cpu for run in self.runs) + sum(fault.cpu for fault, _ in self.faults)
+        return sum(run.cpu for run in self.all_runs())
+
+    @property
+    def measured_cpu(self):
+        return sum(run.cpu for run in self.all_runs() if run.measured)
 
 
 def minutes(seconds):
@@ -79,7 +87,8 @@ def command_cpu(log):
 
 def read_run(bench, folder):
     start, end = mtimes(folder)
-    if (folder / "command.log.cmd").is_file():
+    measured = (folder / "command.log.cmd").is_file()
+    if measured:
         cpu = command_cpu(folder / "command.log")
     elif (folder / "run.log.cmd").is_file():
         if not (folder / "run.log").is_file():
@@ -88,7 +97,7 @@ def read_run(bench, folder):
         cpu = end - start
     else:
         raise TimeError(f"{folder} is neither a deck run nor a command run")
-    return Run(bench, folder.name, cpu, end - start, start)
+    return Run(bench, folder.name, cpu, end - start, start, measured)
 
 
 def read_spec(folder):
@@ -128,7 +137,8 @@ def read_configuration(folder):
             nested = read_spec(fault / "run")
             # A fault that reruns no bench ran its tools in one process, so its CPU is taken as its wall.
             cpu = sum(run.cpu for run in nested) if nested else end - start
-            faults.append((Run("fault", fault.name, cpu, end - start, start), nested))
+            measured = bool(nested) and all(run.measured for run in nested)
+            faults.append((Run("fault", fault.name, cpu, end - start, start, measured), nested))
 
     start, end = mtimes(folder)
     stamp = (folder / "report.json").stat().st_mtime
@@ -141,6 +151,12 @@ def runs_text(runs):
     return ", ".join(f"{count} {word}{'s' * (count != 1)}" for count, word in counts if count)
 
 
+def cpu_text(runs):
+    """CPU minutes of runs; a sum that holds a deck run's wall time is marked as a bound."""
+    text = minutes(sum(run.cpu for run in runs))
+    return text if all(run.measured for run in runs) else f"{text} (wall)"
+
+
 def markdown(configurations):
     lines = ["| Configuration | Bench | Runs | CPU minutes | Longest run (wall minutes) |",
              "|---|---|---|---:|---:|"]
@@ -148,17 +164,19 @@ def markdown(configurations):
         for bench in sorted({run.bench for run in config.runs}):
             runs = [run for run in config.runs if run.bench == bench]
             longest = max(run.wall for run in runs)
-            lines.append(f"| {config.name} | {bench} | {runs_text(runs)} | "
-                         f"{minutes(sum(run.cpu for run in runs))} | {minutes(longest)} |")
+            lines.append(f"| {config.name} | {bench} | {runs_text(runs)} | {cpu_text(runs)} | {minutes(longest)} |")
         for fault, nested in config.faults:
-            text = runs_text(nested) if nested else "no bench, CPU taken as wall"
-            lines.append(f"| {config.name} | fault {fault.name} | {text} | {minutes(fault.cpu)} | {minutes(fault.wall)} |")
+            text = runs_text(nested) if nested else "no bench"
+            lines.append(f"| {config.name} | fault {fault.name} | {text} | {cpu_text([fault])} | {minutes(fault.wall)} |")
         wall = (f"wall of the spec check {minutes(config.checks['spec'])} and faults check "
                 f"{minutes(config.checks['faults'])} (report.json), folder span {minutes(config.span)}")
-        lines.append(f"| {config.name} | total | {wall} | {minutes(config.cpu)} | |")
-    total = sum(config.cpu for config in configurations)
-    lines += ["", f"Total CPU over all configurations: {minutes(total)} minutes. A deck run's CPU is taken as "
-              "its wall time, which over-counts when the machine ran more processes than it has cores."]
+        lines.append(f"| {config.name} | total | {wall} | {cpu_text(config.all_runs())} | |")
+    measured = sum(config.measured_cpu for config in configurations)
+    bound = sum(config.cpu - config.measured_cpu for config in configurations)
+    lines += ["", f"CPU over all configurations: {minutes(measured)} minutes measured in the command benches, "
+              f"and at most {minutes(bound)} minutes in runs marked (wall). Those are deck runs, each one "
+              "single-threaded ngspice, and faults that rerun no bench, whose CPU is taken as their wall time. "
+              "That over-counts whenever the machine ran more processes than it has cores."]
     return "\n".join(lines)
 
 

@@ -99,3 +99,9 @@ def test_search_path_walks_the_trials_of_an_ideal_search():
     # 300 = 256 + 32 + 8 + 4, and bit 0 on top of it falls half an LSB below the tap
     assert trials[-1] == pytest.approx(level - 301 * lsb)
     assert times[2] == pytest.approx(1e-6 + 2e-9)
+
+
+def test_comparator_deck_runs_the_modes_asked_for():
+    header = ".option seed=1\n.temp 27\n.param vdd=1.2\n"
+    assert "\nforeach mode 1 0\n" in comparators.deck(header, "/tmp/cells.spice", 2)
+    assert "\nforeach mode 0\n" in comparators.deck(header, "/tmp/cells.spice", 2, modes=("low",))

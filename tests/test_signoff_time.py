@@ -51,12 +51,21 @@ def table(capsys, *folders):
 
 def test_deck_run(config, capsys):
     deck_run(config / "spec" / "convert" / "tt", STAMP, 180)
-    assert "| selsar | convert | 1 corner | 3.0 | 3.0 |" in table(capsys, config)
+    assert "| selsar | convert | 1 corner | 3.0 (wall) | 3.0 |" in table(capsys, config)
 
 
 def test_command_run(config, capsys):
     command_run(config / "spec" / "power" / "tt", STAMP, 600, "simulating\ncpu_seconds: 2400\nbye\n")
     assert "| selsar | power | 1 corner | 40.0 | 10.0 |" in table(capsys, config)
+
+
+def test_measured_and_deck_runs_of_one_bench(config, capsys):
+    command_run(config / "spec" / "dc8" / "tt", STAMP, 600, "cpu_seconds: 1200\n")
+    deck_run(config / "spec" / "dc8" / "ss_cold", STAMP, 60)
+    lines = table(capsys, config)
+    assert "| selsar | dc8 | 2 corners | 21.0 (wall) | 10.0 |" in lines
+    assert lines[-1].startswith("CPU over all configurations: 20.0 minutes measured in the command benches, "
+                                "and at most 1.0 minutes in runs marked (wall).")
 
 
 def test_samples_counted_and_summed(config, capsys):
@@ -65,14 +74,14 @@ def test_samples_counted_and_summed(config, capsys):
         deck_run(bench / corner, STAMP, 60)
     for number, wall in [(1, 120), (2, 180), (10, 240)]:
         deck_run(bench / f"tt_sample_{number}", STAMP + 100, wall)
-    assert "| selsar | midscale | 3 corners, 3 samples | 12.0 | 4.0 |" in table(capsys, config)
+    assert "| selsar | midscale | 3 corners, 3 samples | 12.0 (wall) | 4.0 |" in table(capsys, config)
 
 
 @pytest.mark.parametrize("walls", [(300, 120), (120, 300)])
 def test_longest_run_either_order(config, capsys, walls):
     deck_run(config / "spec" / "dc8" / "ff_hot", STAMP, walls[0])
     deck_run(config / "spec" / "dc8" / "tt", STAMP + 500, walls[1])
-    assert "| selsar | dc8 | 2 corners | 7.0 | 5.0 |" in table(capsys, config)
+    assert "| selsar | dc8 | 2 corners | 7.0 (wall) | 5.0 |" in table(capsys, config)
 
 
 def test_faults_and_total(config, capsys):
@@ -89,11 +98,12 @@ def test_faults_and_total(config, capsys):
 
     lines = table(capsys, config)
     assert "| selsar | fault trim_flip | 1 corner | 30.0 | 10.0 |" in lines
-    assert "| selsar | fault unit_moved | no bench, CPU taken as wall | 1.5 | 1.5 |" in lines
+    assert "| selsar | fault unit_moved | no bench | 1.5 (wall) | 1.5 |" in lines
     total = next(line for line in lines if "| total |" in line)
     assert "spec check 71.0 and faults check 17.0" in total
-    assert total.endswith("| 33.5 | |")
-    assert "Total CPU over all configurations: 33.5 minutes." in lines[-1]
+    assert total.endswith("| 33.5 (wall) | |")
+    assert lines[-1].startswith("CPU over all configurations: 30.0 minutes measured in the command benches, "
+                                "and at most 3.5 minutes in runs marked (wall).")
 
 
 def test_total_over_configurations(config, tmp_path, capsys):
@@ -103,7 +113,8 @@ def test_total_over_configurations(config, tmp_path, capsys):
     command_run(other / "spec" / "array_weights" / "tt", STAMP, 60, "cpu_seconds: 360\n")
     lines = table(capsys, config, other)
     assert "| cdac_array | array_weights | 1 corner | 6.0 | 1.0 |" in lines
-    assert "Total CPU over all configurations: 9.0 minutes." in lines[-1]
+    assert lines[-1].startswith("CPU over all configurations: 6.0 minutes measured in the command benches, "
+                                "and at most 3.0 minutes in runs marked (wall).")
 
 
 def test_readme_block_replaced(config, tmp_path):
@@ -116,7 +127,7 @@ def test_readme_block_replaced(config, tmp_path):
     assert text.startswith(f"# selsar\n\nBefore.\n{signoff_time.BEGIN}\n\n| Configuration |")
     assert text.endswith(f"cores.\n\n{signoff_time.END}\nAfter.\n")
     assert "old table" not in text
-    assert "| selsar | convert | 1 corner | 3.0 | 3.0 |" in text
+    assert "| selsar | convert | 1 corner | 3.0 (wall) | 3.0 |" in text
 
 
 def test_detail(config, tmp_path):

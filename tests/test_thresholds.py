@@ -163,3 +163,9 @@ def test_other_errors_are_not_excused_by_a_retry():
     text = log_of(FLIPS) + "retry low - 3\n" + STOP + ABORT + "Error: measure  judged_comp  find(AT) : out of interval\n"
     with pytest.raises(sr.RunError, match="failed"):
         th.accept_retries(text)
+
+
+def test_deck_runs_the_modes_asked_for():
+    assert "\nforeach mode 1 0\n" in th.deck(HEADER, "/tmp/cells.spice")
+    assert "\nforeach mode 0\n" in th.deck(HEADER, "/tmp/cells.spice", modes=("low",))
+    assert "\nforeach mode 1\n" in th.deck(HEADER, "/tmp/cells.spice", modes=("high",))
