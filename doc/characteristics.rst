@@ -1,7 +1,7 @@
 .. Written by scripts/datasheet_tables.py from the runs below. Do not edit it by hand:
    run `make datasheet` to renew it.
 
-Runs: ``signoff run`` of signoff/selsar.toml, signoff/crossings.toml and signoff/cdac_array.toml in CI on a fresh clone, 2026-12-20.
+Runs: ``signoff run`` of signoff/selsar.toml, signoff/crossings.toml and signoff/cdac_array.toml in CI on a fresh clone of bf3f1c5, 2026-12-21.
 
 .. list-table::
    :header-rows: 1

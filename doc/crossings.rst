@@ -9,7 +9,7 @@ with fast. The block benches are therefore run again at the crossings below, whi
 mix the MOS corner, supply, temperature and passive corners the other way round. Each
 row holds the specification's limit under a name of its own.
 
-Run: ``signoff run signoff/crossings.toml``, 2026-12-20 23:10 UTC, schematic with cdac_array extracted from its layout. Verdict: PASS.
+Run: ``signoff run signoff/crossings.toml``, 2026-12-21 08:04 UTC, schematic with cdac_array extracted from its layout. Verdict: PASS.
 Figures that miss their limit or are missing: 0.
 
 Corners
@@ -102,13 +102,41 @@ The last column is signoff's verdict on the row.
      - ss_cold_bcs
      - ff_cold_high_bcs
      - Row status
+   * - x_tap_kick
+     - at most 0.25 LSB
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - 0.2049
+     - 0.1868
+     - not run
+     - not run
+     - pass
+   * - x_dac_settling
+     - at most 178.5 ns
+     - 88.97
+     - 34.42
+     - 40.63
+     - 71.46
+     - 77.42
+     - 45.88
+     - 56.56
+     - 43.23
+     - 43.4
+     - 80.59
+     - 33.91
+     - pass
    * - x_comparator_noise (temp=85)
      - at most 120 uV
      - 85.3
      - 85.27
      - 86.69
-     - 86.36
-     - 86.36
+     - 86.37
+     - 86.37
      - 84.82
      - 84.82
      - 80.62
@@ -214,20 +242,6 @@ The last column is signoff's verdict on the row.
      - 16.56
      - 16.56
      - pass
-   * - x_dac_settling
-     - at most 178.5 ns
-     - 88.97
-     - 34.42
-     - 40.63
-     - 71.46
-     - 77.42
-     - 45.88
-     - 56.56
-     - 43.23
-     - 43.4
-     - 80.59
-     - 33.91
-     - pass
    * - x_hold_droop
      - at most 0.25 LSB
      - 0.001618
@@ -241,18 +255,4 @@ The last column is signoff's verdict on the row.
      - 0.09622
      - 1.237e-05
      - 0.0002112
-     - pass
-   * - x_tap_kick
-     - at most 0.25 LSB
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 0.2049
-     - 0.1868
-     - not run
-     - not run
      - pass

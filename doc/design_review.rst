@@ -85,7 +85,9 @@ wire loads, except where a row names its own run.
      - Benches start from the operating point. The trim code is computed from one measured
        midscale error.
      - CI run time
-     - Met. The whole sign-off ran in 14 minutes on 8 cores, each command bench in one pass.
+     - Met for the trim, which wakes no tap. The whole sign-off now takes 86 minutes on 8 cores
+       (CI on bf3f1c5, 2026-12-21), over the 30-minute aim, see README, Sign-off time, and
+       doc/failures.rst.
    * - DR-9
      - With cap wcs at ss_cold a 6 kohm switch settles a full-range step to only 0.65 LSB.
      - minor

@@ -314,3 +314,46 @@ Whole-converter decks at reltol 1e-3
   and threshold decks keep method gear at reltol 1e-4. ngspice's bypass option saved
   nothing on a conversion. (signoff sim runs and single decks at tt, 2026-12-21, schematic
   with the extracted array.)
+
+Sign-off past its time
+  CI took 107 minutes on 8 cores (2026-12-20), against a 120-minute limit, the
+  specification's aim of 30 and a target of 45. The configurations ran one after another,
+  and each command bench ran its simulations one at a time. Three attempts were made, with
+  no row, corner, crossing, sample or fault dropped. None reached 45 minutes.
+
+  Attempt 1: the three configurations run at once, each with ``-j`` at the core count,
+  and dc8, midscale and model run their independent ngspice runs side by side in threads.
+  The largest step of comp_noise's latch transient went from 5 ps to 20 ps and soa's
+  from 0.2 ns to 5 ns. CI on a fresh clone of 7d1d04e took 75 minutes with every
+  configuration at SIGNOFF PASS, so 32 minutes were saved. comp_noise moved by 0.04% at
+  most at the locked corners and by 0.01 uV at most in the crossings' two-decimal table. soa's peak moved by -0.77% at
+  ff_hot, and runs of that corner put it at 1.4292 V with 0.3 ns steps, 1.4392 V with
+  0.5 ns and 1.4404 V with 0.2 ns. The peak follows where the steps fall, so a longer step
+  can under-read it, and soa went back to its 0.2 ns steps.
+
+  Attempt 2: looser solver settings on the whole-converter decks, measured on single
+  decks and ``signoff sim`` runs at tt. reltol 1e-3 saved 43% of a conversion but moved
+  codes in convert and dc8 (the entry above). method trap saved 23% of a conversion and
+  moved the clocked thresholds by up to 100 uV. A 10 ns step cap on track moved its HD3
+  by 5%, one on droop moved its droop by 1%, and a 5 ns cap on dac_settle moved the
+  settling time by 2.5%. None of these stands, so nothing was saved.
+
+  Attempt 3: each mode's threshold search, in midscale, dc8 and the model's comparators,
+  runs in a deck of its own beside the other. Its trials came out the same to the last
+  digit as in one deck. signoff starts a configuration's runs in the order of its rows,
+  so the project's own rows now put idle, tap_kick and sim ahead of the midscale samples,
+  and crossings.toml starts with tap_kick and dac_settle. CI on a fresh clone of bf3f1c5
+  took 86 minutes, 11 more than attempt 1, although it ran the same simulations (every
+  figure is the same, and soa's restored steps cost a few minutes). The machine carried
+  about 20 to 40 runnable processes for most of the run, and the command benches' measured
+  CPU rose from 378 to 451 minutes (midscale from 210 to 262). Running more simulations
+  than there are cores costs CPU here, most likely in the shared cache, and the next step
+  is a limit on the simulations running at once across all three configurations.
+
+  What stands in the way is CPU. The command benches alone used 378 CPU minutes in
+  attempt 1, which is 47 minutes of 8 cores before any deck run, and midscale's 24 sample
+  runs took 210 of them. Each sample run away from tt finds the die's trim at tt and then
+  its error at the corner, each with a conversion and a clocked threshold search of 52
+  transients. The only large cut found, a looser solver, changes codes near the
+  converter's transitions, so the target stays missed. The sign-off takes 86 minutes on
+  8 cores as built (CI on bf3f1c5, 2026-12-21).
