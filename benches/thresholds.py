@@ -239,12 +239,12 @@ def accept_retries(log):
         raise sr.RunError(f"{stopped} stopped transients against {retries} retries")
 
 
-def run(folder, text):
-    """The thresholds deck's log, allowing the deck's own retries of a stopped transient."""
-    path = Path(folder) / "thresholds.log"
+def run(folder, text, name="thresholds", minutes=60):
+    """A threshold deck's log, allowing the deck's own retries of a stopped transient."""
+    path = Path(folder) / f"{name}.log"
     path.unlink(missing_ok=True)
     try:
-        return sr.run_deck(folder, "thresholds", text, minutes=60)
+        return sr.run_deck(folder, name, text, minutes=minutes)
     except sr.RunError as error:
         if not path.exists():
             raise

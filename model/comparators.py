@@ -1,6 +1,5 @@
 """Thresholds of several whole comparators in one deck, each bisected on its own input."""
 import re
-from pathlib import Path
 
 from .blocks import RunError, selsar_run as sr, thresholds
 
@@ -198,26 +197,11 @@ def offsets(log, count):
     return [(threshold(trials["high"]), threshold(trials["low"])) for trials in parse(log, count)]
 
 
-def run_mode(folder, header, netlist, count, name, trim, minutes, mode):
-    """One mode's log, allowing the deck's own retries of a stopped transient."""
-    path = Path(folder) / f"{name}.log"
-    path.unlink(missing_ok=True)
-    try:
-        return sr.run_deck(folder, name, deck(header, netlist, count, trim, modes=(mode,)), minutes=minutes)
-    except sr.RunError as error:
-        if not path.exists():
-            raise
-        log = path.read_text()
-        if not thresholds.RETRY.search(log):
-            raise RunError(str(error)) from error
-        thresholds.accept_retries(log)
-        return log
-
-
 def run(folder, header, netlist, count, name="comparators", trim=16, minutes=45):
     """Offsets of count comparators, each mode in a deck of its own, side by side."""
     logs = sr.parallel(*[
-        (lambda mode=mode: run_mode(sr.run_folder(folder, mode), header, netlist, count, name, trim, minutes, mode))
+        (lambda mode=mode: thresholds.run(sr.run_folder(folder, mode), deck(header, netlist, count, trim, modes=(mode,)),
+                                          name=name, minutes=minutes))
         for mode in MODES
     ])
     return offsets("\n".join(logs), count)
