@@ -90,6 +90,12 @@ flow: $(FLOW_RESULTS)/6_final.odb
 $(FLOW_RESULTS)/6_final.odb: rtl/sar_logic.sv flow/config.mk flow/sar_logic.sdc $(wildcard flow/*.tcl) flow/orfs_run.py
 	python3 flow/orfs_run.py --work build/flow
 
+# spread of ideal trim codes at tt, the model's dies against the midscale bench's samples
+SPREAD_RUN ?= build/signoff/selsar
+.PHONY: trim-spread
+trim-spread:
+	python3 scripts/trim_spread.py $(SPREAD_RUN)
+
 # OpenSTA's power of the controller against the power bench (a report, not a gate)
 POWER_RUN ?= build/signoff/selsar/spec/power/tt
 .PHONY: power-sta

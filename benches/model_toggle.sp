@@ -54,6 +54,10 @@ xwsample sample 0 cparasitic c=10f
 set num_threads=1
 set numdgt=9
 save top tap i(vtop)
+* At ff_hot the walk at 0.325 V stopped with 'timestep too small' in the trim tree, whose
+* open switches leave nodes nearly floating. A 1 Tohm shunt on every node, as in
+* dac_settle, lets it through and draws at most a few pA.
+option rshunt=1e12
 tran 2n $&stop
 let before = toggle - 10n
 if walk = 0

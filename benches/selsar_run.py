@@ -17,8 +17,10 @@ ROOT = Path(__file__).resolve().parents[1]
 LSB = 0.5 / 1024
 VREF = 0.45
 PERIOD = 1 / 2.8e6
-# ngspice runs of one bench at once, however deep its tasks nest
-SIMULATIONS = threading.BoundedSemaphore(os.cpu_count() or 1)
+# ngspice runs of one bench at once, however deep its tasks nest: the cores this process
+# may run on, so a bench started under taskset keeps to its cores
+CORES = len(os.sched_getaffinity(0)) or 1
+SIMULATIONS = threading.BoundedSemaphore(CORES)
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 

@@ -178,11 +178,13 @@ layout) or from the Python model.
 
 The model's figures are the worst of 200 dies at each corner. Each die has its own draw
 of every bit's and Cfix's capacitance, with the unit sigma taken from 200 separate unit
-MIMs simulated under the kit's mismatch models, and its own comparator thresholds in both
-modes at tt and at the corner. Four whole comparators are simulated with mismatch for
-those thresholds, and the other dies are drawn from a normal fit of the four, so the
-population's tails are a coarse estimate. Comparator noise enters the model as an
-estimate from .noise. ``model/README.md`` gives the model's equations.
+MIMs simulated under the kit's mismatch models, its own comparator thresholds in both
+modes and its own trim ladder, each at tt and at the corner. Eight whole comparators and
+16 ladders are simulated with mismatch, and the other dies are drawn from normal fits of
+them, so the population's tails are a coarse estimate. The dies' ideal trim codes at tt
+have a sigma of 0.65 codes, against 0.75 over the eight transistor samples. Comparator
+noise enters the model as an estimate from .noise. ``model/README.md`` gives the model's
+equations.
 
 .. include:: characteristics.rst
 

@@ -227,3 +227,96 @@ and hand runs of tap_kick read 0.205 and 0.187 LSB there (failures.rst). Bottom-
 settling stopped in ngspice at ss, 1.08 V, 85 C until its deck got the node shunt of the
 power deck, and now reads 81.7 ns there. The whole table is in crossings.rst, written by
 `make crossings` from the last CI run.
+
+Review of the model, logic, power and datasheet
+-----------------------------------------------
+
+The model, the logic bench, the flow, the power bench and the datasheet were reviewed
+after they landed, by a reviewer who read them against the specification, rebuilt the
+model's dies from the saved block figures and probed the reference toggle in a scratch
+deck. R3-3 and R3-4 are open and are listed with the runs that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+     - Status
+   * - R3-1
+     - After a lower-half MSB, refsel held the preamplifier's reference input on its
+       0.2 V reservoir for about 115 ns at ss_cold before connecting the tap, leaving
+       64 ns before bit 8's decision. The reservoir's level depends on how many
+       lower-half conversions came before, so bit 8's decision did too. The
+       ref_history deck (eight lower-half conversions back to back from an idle, then
+       two after 6 us idles, REFSEL, the array and the clock driven as the controller
+       does) read -0.23, -0.44, -0.55, -0.60 up to -0.65 LSB on the first five to eight
+       conversions and -0.42 and -0.37 LSB after the idles at ss_cold (hand run,
+       schematic with the extracted array, before the fix). Whole conversions at ss_cold
+       of 0.325073 V gave code 256 as the first after an idle and 255 after four
+       lower-half conversions at 0.30 V (``scripts/history_convert.py``, hand run).
+     - serious
+     - The precharge window is now about 49 ns at ss_cold (37 ns at tt, 30 ns at ff_hot),
+       so the preamp settles from the reservoir's step for more than 120 ns before bit 8
+       decides. The shorter window lets more of the preamp's common-mode recovery reach
+       the tap, so the reservoir now rests 9 mV above the tap and the reference input
+       hands the tap the charge that the later swings take. The model takes the largest
+       error of the deck, with its sign, into bit 8's lower-half decision of every die.
+     - ref_history row (the deck run inside the model bench at each locked corner),
+       x_ref_history at every crossing, tap_kick and x_tap_kick
+     - Met where run. Bit 8's error reads 0.003, 0.045 and 0.001 LSB at tt, ss_cold and
+       ff_hot, and 0.005, 0.002, 0.003 and 0.002 LSB at ss_hot_low, sf_cold, fs_cold and
+       ss_cold_bcs (hand runs of the deck, schematic with the extracted array); the other
+       crossings are first run in CI. tap_kick reads 0.102, 0.074 and 0.139 LSB at the
+       locked corners and 0.180 and 0.158 LSB at the two ff, 85 C, wcs crossings (hand
+       runs), below the old design's 0.130, 0.095, 0.184, 0.205 and 0.187.
+       Whole conversions at ss_cold of 0.325073 V now give 256 both as the first after
+       an idle and after four lower-half conversions, and 0.324756 V gives 255
+       (``scripts/history_convert.py``, hand run).
+   * - R3-2
+     - The model's 200 dies drew only unit capacitors and four comparators, so every die
+       got trim code 16, while the transistor samples need 14.62 to 17.01.
+     - serious
+     - Each die draws its trim ladder from 16 ladder runs under the kit's mismatch
+       libraries (seeds 21 to 36), each at typical and at the corner with the same seed,
+       and eight comparators are simulated in place of four. Dies beyond the measured
+       ones come from normal fits of them. The toggle charge and the pedestal were
+       measured under mismatch with seven seeds at tt and spread by 0.008 and 0.01 LSB at
+       midscale, against 0.3 LSB for the ladder, so they stay nominal (model/README.md).
+     - model bench at every corner; ``scripts/trim_spread.py`` after every CI sign-off
+     - Done; the stretch row is missed. With the changed refsel the worst of 200 dies reads
+       0.265, 0.714 and 0.621 LSB of midscale DNL at tt, ss_cold and ff_hot (model bench,
+       ``signoff sim`` at each corner), so midscale_dnl holds and its 0.5 LSB stretch row
+       is missed at ss_cold and ff_hot (signoff/pending). The dies' ideal trim codes at tt have a mean of 15.97 and a
+       sigma of 0.65 codes against 15.78 and 0.75 over the midscale bench's 8 samples of
+       the CI run of bf3f1c5, which was before the refsel change (``scripts/trim_spread.py``
+       on those two logs: PASS, limits 0.5 code and a factor of 1.5). CI runs the check on
+       its own run.
+   * - R3-3
+     - A whole-converter run with a coherent sine on VIN stopped with 'timestep too
+       small' at the bootstrap's isolation diode; no bench moves VIN during a hold, and
+       the datasheet's SNDR comes from the model alone.
+     - serious
+     - Open.
+     - ``make spectrum`` (to be built), the sine on transistors beside the model
+     - Open.
+   * - R3-4
+     - The power bench's gate run uses the unplaced netlist (2.82 uW), while OpenSTA puts
+       the routed controller at 7.44 uW.
+     - minor
+     - Open.
+     - power bench from the routed netlist with its SPEF (to be built); ``make power-sta``
+     - Open.
+   * - R3-5
+     - The only circuit fault (trim_select_swap) moved the ladder's step, not a model
+       figure.
+     - minor
+     - tests/faults/refsel_delay_typo.patch types refsel's delay resistor ten times too
+       long, so the precharge window runs past bit 8's decision.
+     - the fault in selsar.toml, which reruns midscale_dnl (model bench) at every corner
+     - A hand run of the ref_history deck with the typo read 44 LSB on bit 8's decision
+       at tt, far beyond what the 0.8 LSB midscale_dnl row allows. The fault itself is
+       first run in CI.

@@ -357,3 +357,27 @@ Sign-off past its time
   transients. The only large cut found, a looser solver, changes codes near the
   converter's transitions, so the target stays missed. The sign-off takes 86 minutes on
   8 cores as built (CI on bf3f1c5, 2026-12-21).
+
+Bit 8's lower-half decision followed the conversion history
+  refsel held the reference input on its reservoir for about 115 ns at ss_cold, which left
+  the preamp 64 ns to settle from the reservoir's step onto the tap before bit 8 decided.
+  The reservoir is a divider of VREF with a 6 us time constant, and each lower-half
+  conversion lifts it by about 5 mV, so the step and the decision depended on how many
+  lower-half conversions came before. The ref_history deck read -0.23 LSB on the first
+  conversion after an idle and -0.65 LSB on the eighth back to back at ss_cold, and whole
+  conversions of 0.325073 V at ss_cold gave 256 first and 255 after four lower-half
+  conversions (hand runs, schematic with the extracted array). The window is now about
+  49 ns at ss_cold (a 100 um delay resistor in place of 250 um), and the deck read
+  0.019 LSB at most there with the reservoir unchanged.
+
+  The shorter window let the preamp's common-mode recovery draw on the tap, and tap_kick
+  rose from 0.205 to 0.349 LSB at ff, 1.32 V, 85 C, res and cap wcs. Windows of 70 and
+  92 ns at ss_cold traded one row against the other (0.064 LSB on bit 8 with 0.293 LSB of
+  tap shift, 0.204 LSB with 0.241 LSB). A half-size dummy on the tap gate did not help
+  (0.359 LSB), and a 3.9 pF capacitor on the tail's bias brought it to 0.231 LSB but
+  stopped one tap_kick run at tt with 'timestep too small' at VIN, so neither stays. The
+  reservoir now rests 9 mV above the tap, so the reference input meets the tap from above
+  and hands it about the charge that the preamp's later swings take. tap_kick then reads
+  0.102, 0.074 and 0.139 LSB at tt, ss_cold and ff_hot and 0.180 and 0.158 LSB at the two
+  ff, 85 C, wcs crossings (hand runs of the tap_kick deck), all below the old design's,
+  and bit 8's error at ss_cold reads 0.045 LSB at most (ref_history, hand run).

@@ -89,6 +89,18 @@ def taps(folder, header, netlist):
     return {"taps_v": taps_v, "vref_v": measured(log, "vref_0")}
 
 
+def ladders(folder, header, netlist, seeds):
+    """The 32 taps of one ladder for each seed, under the kit's mismatch libraries. A seed
+    draws the same devices at every corner, so the same seeds pair a ladder at typical with
+    itself at the corner."""
+    found = selsar_run.parallel(*[
+        (lambda seed=seed: taps(selsar_run.run_folder(folder, f"seed{seed}"), mismatch_header(header, seed),
+                                netlist))
+        for seed in seeds
+    ])
+    return [figures["taps_v"] for figures in found]
+
+
 def ron(folder, header, netlist):
     log = run(folder, "model_ron", header, netlist)
     levels = [measured(log, f"ron_level_{k}") for k in range(11)]
@@ -117,7 +129,8 @@ def noise(folder, header, netlist):
 def corner(folder, header, netlist, tag, seed):
     """Every block figure the model needs at one corner except the comparator offsets."""
     part = os.path.join(folder, tag)
-    found, ron_figures, noise_figures, (sigma, _) = selsar_run.parallel(
+    history_figures, found, ron_figures, noise_figures, (sigma, _) = selsar_run.parallel(
+        lambda: history(selsar_run.run_folder(part, "history"), header, netlist),
         lambda: dc(folder, header, netlist, tag),
         lambda: ron(selsar_run.run_folder(part, "ron"), header, netlist),
         lambda: noise(selsar_run.run_folder(part, "noise"), header, netlist),
@@ -125,8 +138,23 @@ def corner(folder, header, netlist, tag, seed):
     )
     found.update(ron_figures)
     found.update(noise_figures)
+    found.update(history_figures)
     found["unit_sigma"] = sigma
     return found
+
+
+HISTORY_CONVERSIONS = 10
+
+
+def history(folder, header, netlist):
+    """Bit 8's lower-half error after each conversion of ref_history.sp. The model takes the
+    largest, with its sign, for every lower-half conversion."""
+    text = deck_text("ref_history", header, netlist).replace("$ROOT", str(ROOT))
+    log = selsar_run.run_deck(folder, "ref_history", text, minutes=45)
+    errors = [measured(log, f"bit8_error_lsb_{number}") for number in range(HISTORY_CONVERSIONS)]
+    worst = max(errors, key=abs)
+    return {"bit8_history_v": worst * LSB, "history_errors_lsb": errors,
+            "history_tap_shift_lsb": measured(log, "tap_shift_lsb")}
 
 
 def header_temperature(header):

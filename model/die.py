@@ -20,7 +20,7 @@ class Die:
 
     def __init__(self, *, vref, bits, ctot, taps, trim, offset_high=0.0, offset_low=0.0,
                  noise_high=0.0, noise_low=0.0, ron=None, step=None, leak_rise=0.0, leak_fall=0.0,
-                 top_high=0.0, top_low=0.0, toggle=None, tap_shift=None,
+                 top_high=0.0, top_low=0.0, toggle=None, tap_shift=None, history=None,
                  temperature_c=27.0, thermal=False, seed=0):
         self.vref = float(vref)
         self.bits = np.asarray(bits, dtype=float)
@@ -38,6 +38,7 @@ class Die:
         self.top_extra = {1: float(top_high), 0: float(top_low)}
         self.toggle = toggle
         self.tap_shift = tap_shift
+        self.history = {int(bit): float(error) for bit, error in (history or {}).items()}
         self.leak_rise = float(leak_rise)
         self.leak_fall = float(leak_fall)
         self.temperature_c = float(temperature_c)
@@ -104,6 +105,10 @@ class Die:
                 difference = difference - sigma * self.rng.standard_normal(np.shape(difference))
         return difference > 0
 
+    def settling(self, bit, refsel):
+        """Input-referred error that the reference toggle leaves on a lower-half decision."""
+        return np.where(np.asarray(refsel) == 0, self.history.get(bit, 0.0), 0.0)
+
     def leak(self, vin, top):
         """Off current into the held plate: each hold state's measured current, tapered to zero
         within a few thermal voltages of no drop across the switch."""
@@ -153,7 +158,8 @@ class Die:
             if leaking:
                 level = self.top(held + droop, trial, refsel)
                 droop = droop + self.leak(hold_vin[..., number + 1], level) * PERIOD / self.plate(refsel)
-            keep = self.compare(self.top(held + droop, trial, refsel), refsel, noise, reference)
+            level = self.top(held + droop, trial, refsel) + self.settling(bit, refsel)
+            keep = self.compare(level, refsel, noise, reference)
             kept = np.where(keep, trial, kept)
             code = code + (keep.astype(np.int64) << bit)
         return int(code[0]) if scalar else code

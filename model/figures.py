@@ -36,6 +36,10 @@ SHAPES = {
     "leak_fall_a": 1,
     "temperature_c": 1,
 }
+# read when present: only the model bench runs the deck that measures it
+OPTIONAL = {
+    "bit8_history_v": 1,
+}
 
 
 def number(name, value):
@@ -70,8 +74,9 @@ def check(figures, dynamic=True):
         raise FigureError(f"missing block figures: {', '.join(missing)}")
 
     result = {}
-    for name in needed:
-        value, length = figures[name], SHAPES[name]
+    shapes = dict(SHAPES, **OPTIONAL)
+    for name in needed + [name for name in OPTIONAL if name in figures]:
+        value, length = figures[name], shapes[name]
         result[name] = number(name, value) if length == 1 else vector(name, value, length)
 
     # physical sense
@@ -91,6 +96,8 @@ def check(figures, dynamic=True):
         raise FigureError("top_high_f, top_low_f: top-plate capacitance must not be negative")
     if result["leak_rise_a"] < 0 or result["leak_fall_a"] < 0:
         raise FigureError("leak: off currents are magnitudes")
+    if abs(result.get("bit8_history_v", 0.0)) > 0.05:
+        raise FigureError("bit8_history_v: more than 50 mV is not a settling error")
     return result
 
 

@@ -264,7 +264,8 @@ def model_runs(runs):
         try:
             record = json.loads(text_of(path))
             found[corner] = (record["typical"], record["corner"], record["comparators_typical"],
-                             record["comparators_corner"], record["dies"], int(record["seed"]))
+                             record["comparators_corner"], record["dies"], int(record["seed"]),
+                             record["ladders_typical"], record["ladders_corner"])
         except (ValueError, KeyError, TypeError) as error:
             raise InputError(f"{path} is not a model record: {error}") from error
     return found
@@ -272,8 +273,8 @@ def model_runs(runs):
 
 def population_die(record, number):
     """Die number of a model bench's population, rebuilt from its block figures and seed."""
-    typical, corner, comparators_typical, comparators_corner, dies, seed = record
-    drawn = population.draws(comparators_typical, comparators_corner, len(dies), seed)
+    typical, corner, comparators_typical, comparators_corner, dies, seed, ladders_typical, ladders_corner = record
+    drawn = population.draws(comparators_typical, comparators_corner, ladders_typical, ladders_corner, len(dies), seed)
     die, _, _ = population.trimmed_die(typical, corner, drawn, number, seed)
     return die
 

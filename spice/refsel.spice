@@ -7,12 +7,14 @@ XMIN refsel_n refsel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMIP refsel_n refsel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * delayed select
-* The RC sets the precharge window, about 90 ns at tt, 115 ns at ss_cold and 73 ns at
-* ff_hot. The window covers bit 8's trial on the array and most of the preamp's
-* common-mode recovery, and still leaves 60 ns before the first decision.
+* The RC sets the precharge window, about 37 ns at tt, 49 ns at ss_cold and 30 ns at
+* ff_hot. The window takes the reference input's 0.25 V step off the tap, and it ends
+* early because the reservoir's level depends on the conversions before. The preamp then
+* settles from the small step onto the tap long before bit 8 decides. A 115 ns window at
+* ss_cold left 0.23 to 0.65 LSB on that decision, growing over back-to-back conversions.
 XMDN delay_in refsel_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMDP delay_in refsel_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XRD delay_in delay_rc vss rppd w=0.5u l=250u                   ; 127 kohm
+XRD delay_in delay_rc vss rppd w=0.5u l=100u                   ; 51 kohm
 XCD delay_rc vss cap_cmim w=26u l=26u                           ; 1.0 pF
 XMEN delayed_n delay_rc vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMEP delayed_n delay_rc vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -55,33 +57,41 @@ XMPN ref pre_on pre vss sg13_lv_nmos w=0.3u l=0.13u ng=1     ; 0.25 V step settl
 
 * precharge reservoir
 * The reservoir takes the 0.25 V step of the preamp's reference input (about 20 fC
-* at tt), which the tap would otherwise pay. It sits 4.3 mV below the tap at
-* design centre because each precharge lifts it by about 5 mV.
-* Equal 255 kohm units keep the ratio 10/23 at every res corner. The 5.9 Mohm total
-* draws 77 nA, so the ladder bench's VREF current stays under 1 uA at res bcs.
-XRP0 vref pre12 vss rppd w=0.5u l=500u
-XRP1 pre12 pre11 vss rppd w=0.5u l=500u
-XRP2 pre11 pre10 vss rppd w=0.5u l=500u
-XRP3 pre10 pre9 vss rppd w=0.5u l=500u
-XRP4 pre9 pre8 vss rppd w=0.5u l=500u
-XRP5 pre8 pre7 vss rppd w=0.5u l=500u
-XRP6 pre7 pre6 vss rppd w=0.5u l=500u
-XRP7 pre6 pre5 vss rppd w=0.5u l=500u
-XRP8 pre5 pre4 vss rppd w=0.5u l=500u
-XRP9 pre4 pre3 vss rppd w=0.5u l=500u
-XRP10 pre3 pre2 vss rppd w=0.5u l=500u
-XRP11 pre2 pre1 vss rppd w=0.5u l=500u
-XRP12 pre1 pre vss rppd w=0.5u l=500u
-XRP13 pre low8 vss rppd w=0.5u l=500u
-XRP14 low8 low7 vss rppd w=0.5u l=500u
-XRP15 low7 low6 vss rppd w=0.5u l=500u
-XRP16 low6 low5 vss rppd w=0.5u l=500u
-XRP17 low5 low4 vss rppd w=0.5u l=500u
-XRP18 low4 low3 vss rppd w=0.5u l=500u
-XRP19 low3 low2 vss rppd w=0.5u l=500u
-XRP20 low2 low1 vss rppd w=0.5u l=500u
-XRP21 low1 low0 vss rppd w=0.5u l=500u
-XRP22 low0 vss vss rppd w=0.5u l=500u
+* at tt), which the tap would otherwise pay. It rests at 13/28 of VREF, about 9 mV above
+* the tap at design centre, and each precharge lifts it by about 5 mV. The reference
+* input therefore meets the tap from above and hands it about 1 fC, which offsets what
+* the preamp's later swings take from the tap. With the reservoir 4 mV below the tap
+* and the short window, tap_kick read 0.35 LSB at ff, 1.32 V, 85 C, res and cap wcs.
+* Equal 255 kohm units keep the ratio at every res corner. The 7.1 Mohm total draws
+* 63 nA, so the ladder bench's VREF current stays under 1 uA at res bcs.
+XRP0 vref pre_up14 vss rppd w=0.5u l=500u
+XRP1 pre_up14 pre_up13 vss rppd w=0.5u l=500u
+XRP2 pre_up13 pre_up12 vss rppd w=0.5u l=500u
+XRP3 pre_up12 pre_up11 vss rppd w=0.5u l=500u
+XRP4 pre_up11 pre_up10 vss rppd w=0.5u l=500u
+XRP5 pre_up10 pre_up9 vss rppd w=0.5u l=500u
+XRP6 pre_up9 pre_up8 vss rppd w=0.5u l=500u
+XRP7 pre_up8 pre_up7 vss rppd w=0.5u l=500u
+XRP8 pre_up7 pre_up6 vss rppd w=0.5u l=500u
+XRP9 pre_up6 pre_up5 vss rppd w=0.5u l=500u
+XRP10 pre_up5 pre_up4 vss rppd w=0.5u l=500u
+XRP11 pre_up4 pre_up3 vss rppd w=0.5u l=500u
+XRP12 pre_up3 pre_up2 vss rppd w=0.5u l=500u
+XRP13 pre_up2 pre_up1 vss rppd w=0.5u l=500u
+XRP14 pre_up1 pre vss rppd w=0.5u l=500u
+XRP15 pre pre_dn12 vss rppd w=0.5u l=500u
+XRP16 pre_dn12 pre_dn11 vss rppd w=0.5u l=500u
+XRP17 pre_dn11 pre_dn10 vss rppd w=0.5u l=500u
+XRP18 pre_dn10 pre_dn9 vss rppd w=0.5u l=500u
+XRP19 pre_dn9 pre_dn8 vss rppd w=0.5u l=500u
+XRP20 pre_dn8 pre_dn7 vss rppd w=0.5u l=500u
+XRP21 pre_dn7 pre_dn6 vss rppd w=0.5u l=500u
+XRP22 pre_dn6 pre_dn5 vss rppd w=0.5u l=500u
+XRP23 pre_dn5 pre_dn4 vss rppd w=0.5u l=500u
+XRP24 pre_dn4 pre_dn3 vss rppd w=0.5u l=500u
+XRP25 pre_dn3 pre_dn2 vss rppd w=0.5u l=500u
+XRP26 pre_dn2 pre_dn1 vss rppd w=0.5u l=500u
+XRP27 pre_dn1 vss vss rppd w=0.5u l=500u
 XCP pre vss cap_cmim w=52u l=52u                              ; 4.1 pF
 
 * TAP gate

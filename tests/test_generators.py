@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import gates_to_spice  # noqa: E402
 import gen_cdac_array  # noqa: E402
+import gen_ref_history  # noqa: E402
 
 
 def test_committed_array_is_the_generator_output():
@@ -22,6 +23,41 @@ def test_array_units_per_bit_and_plate_order():
         assert len(units) == 2 ** bit
     assert len(re.findall(r"^XCF_\d+ top vss cap_cmim", text, re.MULTILINE)) == gen_cdac_array.FIX_UNITS
     assert " m=" not in text
+
+
+def test_committed_history_drive_is_the_generator_output():
+    assert (ROOT / "benches" / "ref_history_drive.inc").read_text() == gen_ref_history.text()
+
+
+def test_history_conversions_start_back_to_back_then_after_idles():
+    assert gen_ref_history.starts(3, 2, 17) == [1, 15, 29, 29 + 14 + 17, 29 + 2 * (14 + 17)]
+
+
+def levels_after(changes, initial, edge):
+    """A signal's level just after the given edge."""
+    level = initial
+    for at, new in changes:
+        if at <= edge:
+            level = new
+    return level
+
+
+def test_history_drive_follows_the_controller_in_the_lower_half():
+    first = 15
+    initial, changes = gen_ref_history.schedule([1, first])
+    refsel = [levels_after(changes["refsel"], initial["refsel"], first + cycle - 1) for cycle in range(1, 15)]
+    # VREF for tracking and the MSB, the tap from cycle 5 to cycle 14
+    assert refsel == [1] * 4 + [0] * 10
+    sample = [levels_after(changes["sample"], initial["sample"], first + cycle - 1) for cycle in range(1, 15)]
+    assert sample == [1] * 3 + [0] * 11
+    # bit 8 tried in cycle 5 and given back, bit 7 tried in cycle 6 and kept
+    dac8 = [levels_after(changes["dac8"], initial["dac8"], first + cycle - 1) for cycle in range(1, 15)]
+    dac7 = [levels_after(changes["dac7"], initial["dac7"], first + cycle - 1) for cycle in range(1, 15)]
+    assert dac8 == [0] * 4 + [1] + [0] * 9
+    assert dac7 == [0] * 5 + [1] * 9
+    # idle after the last conversion: REFSEL back on VREF and every plate released
+    assert levels_after(changes["refsel"], initial["refsel"], first + 14) == 1
+    assert levels_after(changes["dac0"], initial["dac0"], first + 14) == 0
 
 
 LIBRARY = """\

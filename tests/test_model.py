@@ -27,6 +27,15 @@ def figures(**changes):
     return found
 
 
+def nominal_taps():
+    return 0.2 + (np.arange(32) - 16) * 0.52 * LSB
+
+
+def ladders(*shifts_lsb):
+    """Ladder samples of the design's taps, each moved as a whole by its shift."""
+    return np.array([nominal_taps() + shift * LSB for shift in shifts_lsb])
+
+
 def quantize(vin):
     return np.clip(np.floor((vin - 0.2) / LSB), 0, 1023).astype(int)
 
@@ -181,7 +190,8 @@ def test_trim_is_held_in_range():
 
 def test_population_is_repeatable_and_reports_every_die():
     offsets = np.array([[0.0, 0.0], [1e-4, -1e-4], [-2e-4, 1e-4], [5e-5, 5e-5]])
-    args = (figures(unit_sigma=0.003), figures(unit_sigma=0.003), offsets, offsets + 1e-5)
+    args = (figures(unit_sigma=0.003), figures(unit_sigma=0.003), offsets, offsets + 1e-5,
+            ladders(0.2, -0.1, 0.0), ladders(0.3, -0.1, 0.0))
     first = population.run(*args, count=6, seed=3)
     again = population.run(*args, count=6, seed=3)
     assert len(first) == 6
@@ -203,10 +213,11 @@ def test_bit_8_at_255_units_breaks_the_midscale_row_of_every_die():
     bits = list(UNIT_F * 2.0 ** np.arange(9))
     bits[8] = 255 * UNIT_F
     short = figures(bit_f=bits, unit_sigma=0.003)
-    dies = population.run(short, short, offsets, offsets, count=3, seed=2)
+    taps = ladders(0.0, 0.1, -0.1)
+    dies = population.run(short, short, offsets, offsets, taps, taps, count=3, seed=2)
     assert min(die["midscale_dnl_lsb"] for die in dies) > 0.9
     healthy = figures(unit_sigma=0.003)
-    dies = population.run(healthy, healthy, offsets, offsets, count=3, seed=2)
+    dies = population.run(healthy, healthy, offsets, offsets, taps, taps, count=3, seed=2)
     assert max(die["midscale_dnl_lsb"] for die in dies) < 0.5
 
 
@@ -244,3 +255,105 @@ def test_top_plate_load_shrinks_the_step_of_its_half():
     # each unit now moves the plate by LSB / 1.01, so 300.5 LSB holds 303.5 units
     assert loaded.convert(0.2 + 300.5 * LSB, noise=False) == 303
     assert loaded.convert(0.45 + 300.5 * LSB, noise=False) == 812
+
+
+# ladder samples
+def test_a_die_is_trimmed_on_its_own_ladder_sample():
+    offsets = np.zeros((3, 2))
+    typical = ladders(1.0, 0.0, -1.0)
+    corner = ladders(1.5, 0.0, -1.0)
+    drawn = population.draws(offsets, offsets, typical, corner, 3, seed=5)
+    found = [population.trimmed_die(figures(), figures(), drawn, number, seed=5) for number in range(3)]
+
+    # a tap 1 LSB high ends the lower half 1 LSB late, which the trim takes back in 0.52 LSB steps
+    assert found[0][1] == pytest.approx(16 - 1 / 0.52, abs=0.01)
+    assert found[1][1] == pytest.approx(16.0, abs=0.01)
+    assert found[2][1] == pytest.approx(16 + 1 / 0.52, abs=0.01)
+    assert [code for _, _, code in found] == [14, 16, 18]
+
+    # at the corner the die reads its corner sample at the code it was given
+    die = found[0][0]
+    assert die.tap == pytest.approx(0.2 + (-2 * 0.52 + 1.5) * LSB, abs=1e-9)
+    assert population.midscale_error(die) == pytest.approx(-(1.5 - 2 * 0.52) * LSB, abs=0.005 * LSB)
+
+
+def test_population_reports_the_spread_of_its_trim_codes():
+    offsets = np.zeros((3, 2))
+    taps = ladders(0.52, 0.0, -0.52)
+    dies = population.run(figures(), figures(), offsets, offsets, taps, taps, count=3, seed=1)
+    assert [die["ideal_trim"] for die in dies] == pytest.approx([15.0, 16.0, 17.0], abs=0.01)
+    assert [die["trim"] for die in dies] == [15, 16, 17]
+    mean, sigma = population.trim_spread(dies)
+    assert mean == pytest.approx(16.0, abs=0.01)
+    assert sigma == pytest.approx(1.0, abs=0.01)
+
+
+def test_trim_spread_needs_finite_codes_of_two_dies():
+    with pytest.raises(FigureError):
+        population.trim_spread([{"ideal_trim": 16.0}])
+    with pytest.raises(FigureError):
+        population.trim_spread([{"ideal_trim": 16.0}, {"ideal_trim": float("nan")}])
+
+
+def test_dies_beyond_the_samples_follow_their_fit():
+    rng = np.random.default_rng(4)
+    measured = np.array([[1.0, 2.0, 0.0], [-1.0, -2.0, 0.0], [0.0, 0.0, 3.0], [0.0, 0.0, -3.0]])
+    rows = population.normal_fit(measured, 40004, rng)
+    assert np.array_equal(rows[:4], measured)
+    drawn = rows[4:]
+    # the fit's covariance is the samples' own: var 2/3, 8/3 and 6, the first two columns locked
+    assert drawn.mean(axis=0) == pytest.approx([0.0, 0.0, 0.0], abs=0.03)
+    assert drawn.var(axis=0) == pytest.approx([2 / 3, 8 / 3, 6.0], rel=0.03)
+    assert np.allclose(drawn[:, 1], 2 * drawn[:, 0])
+    # fewer dies than samples take the first samples only
+    assert np.array_equal(population.normal_fit(measured, 2, rng), measured[:2])
+
+
+def test_drawn_ladders_keep_the_samples_step_and_spread():
+    rng = np.random.default_rng(9)
+    shifts = np.array([0.6, -0.2, 0.1, -0.5, 0.0])
+    typical, corner = population.ladder_draws(ladders(*shifts), ladders(*(shifts + 0.25)), 4005, rng)
+    assert np.array_equal(typical[:5], ladders(*shifts))
+    errors = (typical[5:, 16] - 0.2) / LSB
+    assert errors.std() == pytest.approx(shifts.std(ddof=1), rel=0.05)
+    # paired: each drawn die sits 0.25 LSB higher at the corner, and every step is the design's
+    assert np.allclose(corner[5:] - typical[5:], 0.25 * LSB)
+    assert np.allclose(np.diff(typical[5:], axis=1), 0.52 * LSB)
+
+
+@pytest.mark.parametrize("typical, corner", [
+    (ladders(0.0, 0.1), ladders(0.0, 0.1)),
+    (ladders(0.0, 0.1, 0.2), ladders(0.0, 0.1)),
+    (ladders(0.0, 0.1, 0.2)[:, :31], ladders(0.0, 0.1, 0.2)[:, :31]),
+    (ladders(0.0, 0.1, 0.2)[:, ::-1], ladders(0.0, 0.1, 0.2)[:, ::-1]),
+    (ladders(0.0, 0.1, float("nan")), ladders(0.0, 0.1, 0.2)),
+])
+def test_garbled_ladder_samples_fail(typical, corner):
+    with pytest.raises(FigureError, match="ladder taps"):
+        population.ladder_draws(typical, corner, 10, np.random.default_rng(0))
+
+
+def test_a_die_with_falling_taps_fails():
+    with pytest.raises(FigureError, match="ladder taps"):
+        population.build(figures(), 16, taps=nominal_taps()[::-1])
+
+
+# reference toggle history
+def test_bit_8_history_error_moves_only_the_lower_half_255_256():
+    ideal = population.build(figures(), 16)
+    late = population.build(figures(bit8_history_v=-0.6 * LSB), 16)
+    lower = metrics.carry_dnl(late)[256]
+    # a decision that sees 0.6 LSB less gives up bit 8 0.6 LSB late, so code 255 is wider
+    assert lower[0] == pytest.approx(0.6, abs=0.05)
+    assert lower[1] == pytest.approx(-0.6, abs=0.05)
+    assert metrics.carry_dnl(ideal)[256][0] == pytest.approx(0.0, abs=0.05)
+    # the upper half decides against VREF and keeps its carries
+    assert metrics.carry_dnl(late)[768][0] == pytest.approx(0.0, abs=0.05)
+    early = population.build(figures(bit8_history_v=+0.6 * LSB), 16)
+    assert metrics.carry_dnl(early)[256][0] == pytest.approx(-0.6, abs=0.05)
+
+
+@pytest.mark.parametrize("value", [float("nan"), "0.1 mV", 0.06])
+def test_a_garbled_history_error_fails(value):
+    with pytest.raises(FigureError, match="bit8_history_v"):
+        population.build(figures(bit8_history_v=value), 16)

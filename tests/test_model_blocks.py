@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -105,3 +106,59 @@ def test_comparator_deck_runs_the_modes_asked_for():
     header = ".option seed=1\n.temp 27\n.param vdd=1.2\n"
     assert "\nforeach mode 1 0\n" in comparators.deck(header, "/tmp/cells.spice", 2)
     assert "\nforeach mode 0\n" in comparators.deck(header, "/tmp/cells.spice", 2, modes=("low",))
+
+
+def test_each_ladder_runs_under_its_own_seed(tmp_path, monkeypatch):
+    header = (CASES / "model_header.spice").read_text()
+    decks = {}
+
+    def fake_run_deck(folder, name, text, minutes=30):
+        seed = int(re.search(r"seed=(\d+)", text).group(1))
+        decks[seed] = text
+        return "".join(f"tap_{code} = {0.2 + seed * 1e-3 + code * 1e-4:.6f}\nvref_{code} = 0.45\n" for code in range(32))
+
+    monkeypatch.setattr(blocks.selsar_run, "run_deck", fake_run_deck)
+    found = blocks.ladders(tmp_path, header, "/tmp/cells.spice", [5, 3])
+    assert [taps[0] for taps in found] == pytest.approx([0.205, 0.203])
+    assert found[1][31] == pytest.approx(0.203 + 31e-4)
+    assert all(text.count("_mismatch") == 5 for text in decks.values())
+    assert (tmp_path / "seed5").is_dir() and (tmp_path / "seed3").is_dir()
+
+
+def test_a_ladder_run_missing_a_tap_fails(tmp_path, monkeypatch):
+    header = (CASES / "model_header.spice").read_text()
+    log = "".join(f"tap_{code} = 0.2\nvref_{code} = 0.45\n" for code in range(32) if code != 7)
+    monkeypatch.setattr(blocks.selsar_run, "run_deck", lambda folder, name, text, minutes=30: log)
+    with pytest.raises(blocks.RunError, match="tap_7"):
+        blocks.ladders(tmp_path, header, "/tmp/cells.spice", [1, 2, 3])
+
+
+def history_log(errors, shift=0.09):
+    lines = [f"bit8_error_lsb_{number} = {error}" for number, error in enumerate(errors)]
+    return "\n".join(lines + [f"history_error_lsb = {max(abs(error) for error in errors)}",
+                              f"tap_shift_lsb = {shift}"]) + "\n"
+
+
+@pytest.mark.parametrize("errors, taken", [
+    ([-0.2, -0.5, 0.1, -0.65, -0.4, 0.3, 0.0, 0.05, -0.1, 0.2], -0.65),
+    ([0.2, 0.5, -0.1, 0.65, 0.4, -0.3, 0.0, -0.05, 0.1, -0.2], 0.65),
+])
+def test_history_takes_the_largest_error_with_its_sign(tmp_path, monkeypatch, errors, taken):
+    decks = []
+
+    def fake_run_deck(folder, name, text, minutes=30):
+        decks.append(text)
+        return history_log(errors)
+
+    monkeypatch.setattr(blocks.selsar_run, "run_deck", fake_run_deck)
+    found = blocks.history(tmp_path, ".temp 27\n", "/tmp/cells.spice")
+    assert found["bit8_history_v"] == pytest.approx(taken * blocks.LSB)
+    assert found["history_errors_lsb"] == errors
+    assert "$ROOT" not in decks[0] and ".include /tmp/cells.spice" in decks[0]
+
+
+def test_a_history_run_missing_a_conversion_fails(tmp_path, monkeypatch):
+    log = history_log([0.1] * 10).replace("bit8_error_lsb_7 = 0.1\n", "")
+    monkeypatch.setattr(blocks.selsar_run, "run_deck", lambda folder, name, text, minutes=30: log)
+    with pytest.raises(blocks.RunError, match="bit8_error_lsb_7"):
+        blocks.history(tmp_path, ".temp 27\n", "/tmp/cells.spice")

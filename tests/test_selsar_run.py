@@ -162,7 +162,6 @@ def test_parallel_passes_a_failure_on():
 
 
 def test_nested_tasks_run_no_more_simulations_than_cores(tmp_path, monkeypatch):
-    import os
     import subprocess
     import threading
     import time
@@ -180,7 +179,7 @@ def test_nested_tasks_run_no_more_simulations_than_cores(tmp_path, monkeypatch):
         return subprocess.CompletedProcess(command, 0, "done\n", "")
 
     monkeypatch.setattr(sr.subprocess, "run", fake_ngspice)
-    cores = os.cpu_count() or 1
+    cores = sr.CORES
     deck = lambda index: (lambda: sr.run_deck(sr.run_folder(tmp_path, f"run{index}"), "deck", "* deck\n"))
     groups = [lambda first=first: sr.parallel(*[deck(first + index) for index in range(cores)])
               for first in range(0, 3 * cores, cores)]

@@ -32,9 +32,12 @@ latch output reaches the logic the same way.
 ## Results
 
 These figures come from `signoff run` on every configuration in CI on a fresh clone of
-commit bf3f1c5 (2026-12-21), which ended SIGNOFF PASS on each. Every figure in the table
-is the one the run of 2026-12-20 (2ae64c7) gave, because the changes between the two
-touched only how the runs are scheduled and one step limit of the comparator noise deck. Every block is simulated from its schematic, with estimated wire loads
+commit bf3f1c5 (2026-12-21), which ended SIGNOFF PASS on each, except the rows marked as
+hand runs. Since that run refsel's precharge window is shorter and its reservoir rests
+above the tap (doc/failures.rst, "Bit 8's lower-half decision followed the conversion
+history"), and the model draws each die's trim ladder. The rows of tap_kick, ref_history
+and the model come from `signoff sim` and hand runs of the changed circuit at each
+corner. The other rows are from the circuit before the change. Every block is simulated from its schematic, with estimated wire loads
 between blocks, except the capacitor array, which is drawn and simulated from its
 extracted layout (capacitance only) in every bench. Rows marked model come from the
 Python model (`model/`), fed by block runs at the same corner, over 200 dies, each
@@ -62,18 +65,27 @@ corners and the crossings.
 | Largest terminal-pair voltage in the bootstrap (soa, own) | 1.6 V | 1.436 | 1.420 | 1.440 | met |
 | Code error of the two conversions after a 10 ms idle with the clock stopped (idle_wake, own) | 4 LSB | 2 | 2 | 1 | met |
 | Sampling switch control through that idle, entered from the tracking cycles (idle_switch_open, own) | 0.1 V | 0.000 | 0.000 | 0.000 | met |
-| Tap shift over four lower-half conversions (tap_kick, own) | 0.25 LSB | 0.130 | 0.095 | 0.184 | met |
+| Tap shift over four lower-half conversions (tap_kick, own) | 0.25 LSB | 0.102 | 0.074 | 0.139 | met, hand runs after the refsel change |
+| Bit 8's lower-half decision against its settled value, after an idle, eight back to back and after 6 us idles (ref_history, own) | 0.1 LSB | 0.003 | 0.045 | 0.001 | met, hand runs after the refsel change |
 | HD2 of held values, 95 kHz sine (sampling_hd2_stretch, own stretch) | 89 uV | 4.3 | 11.0 | 4.6 | met |
 | Largest bit-weight error of the extracted array (array_weights, cdac_array.toml) | 0.05 LSB | 0.007 | 0.006 | 0.008 | met, extracted; drc, lvs and pex pass |
 | Power at typical, with the logic and VREF current (power) | 40 uW | 26.87 | | | met |
-| Midscale DNL after trim, worst of 200 dies (midscale_dnl, and its 0.5 LSB stretch) | 0.8 LSB | 0.18 | 0.49 | 0.34 | met, model; stretch met |
-| SNDR, -1 dBFS sine near 95 kHz, worst of 200 dies (sndr) | at least 55 dB | 58.3 | 58.5 | 57.7 | met, model |
-| SFDR, same sine (sfdr_stretch) | at least 70 dB | 64.8 | 66.1 | 62.9 | stretch missed, model |
+| Midscale DNL after trim, worst of 200 dies (midscale_dnl, and its 0.5 LSB stretch) | 0.8 LSB | 0.26 | 0.71 | 0.62 | met, model; stretch missed at ss_cold and ff_hot |
+| SNDR, -1 dBFS sine near 95 kHz, worst of 200 dies (sndr) | at least 55 dB | 58.3 | 57.9 | 57.6 | met, model |
+| SFDR, same sine (sfdr_stretch) | at least 70 dB | 64.8 | 64.2 | 63.1 | stretch missed, model |
 | Model codes against transistor codes, 8 DC inputs (model_agreement) | 1 LSB | 0 | 1 | 1 | met, model and extracted array |
 | Logic bench around the model, 59,933 checks (logic_bench) | 0 failures | 0 | | | met, RTL in Verilator |
 | Outputs unknown after the first edge with START low (logic_reset) | 0 | 0 | | | met, RTL in Icarus |
 | Routing violations (flow_routing) | 0 | 0 | | | met, routed controller |
 | Worst setup and hold slack, slow and fast Liberty, 5% derate (flow_setup, flow_hold) | at least 0 ns | 9.04, 0.164 | | | met, routed controller |
+
+The three model rows come from the model bench run alone at each corner with the changed
+refsel (`signoff sim signoff/selsar.toml model`), in which every die draws its own trim
+ladder from 16 mismatch runs and takes bit 8's settling error from the ref_history deck
+(`model/README.md`). The dies' ideal trim codes at tt spread as the midscale bench's
+samples do (sigma 0.65 against 0.75 codes), so a die can sit almost half a trim step from
+the code it is given. That leaves up to 0.26 LSB at tt, and the drift to the corner adds
+to it, which is why the 0.5 LSB stretch row is missed at ss_cold and ff_hot.
 
 Each die is trimmed at tt and keeps its code at the corners, where its midscale error
 reads at most 0.46 LSB at ss_cold and 0.58 LSB at ff_hot (8 samples a corner). Part of the
@@ -317,7 +329,7 @@ reltol 1e-3 moved codes at tt, so no code is compared here.
 | `flow/` | the controller's configuration, constraints and run script for the stock OpenROAD flow |
 | `model/` | the Python model of the converter (`model/README.md` gives its equations) |
 | `benches/` | ngspice decks and their include files, the scripts of the command benches (dc8, midscale, sim, power, model, logic, flow) and their shared runner `selsar_run.py`, the clocked comparator thresholds (`thresholds.py`), and the post scripts |
-| `scripts/` | `gen_cdac_array.py` writes `spice/cdac_array.spice`; `gates_to_spice.py` turns Yosys gates into a subcircuit; `crossings_table.py` writes `doc/crossings.rst`; `datasheet_plots.py` and `datasheet_tables.py` write the datasheet's plots and its table; `power_sta.py` is the OpenSTA power cross-check; `signoff_time.py` writes the CPU and wall minutes of a sign-off run and `side_by_side.py` compares the figures of two runs bench by bench |
+| `scripts/` | `gen_cdac_array.py` writes `spice/cdac_array.spice`; `gates_to_spice.py` turns Yosys gates into a subcircuit; `crossings_table.py` writes `doc/crossings.rst`; `datasheet_plots.py` and `datasheet_tables.py` write the datasheet's plots and its table; `power_sta.py` is the OpenSTA power cross-check; `signoff_time.py` writes the CPU and wall minutes of a sign-off run and `side_by_side.py` compares the figures of two runs bench by bench; `gen_ref_history.py` writes the controller's outputs for `benches/ref_history.sp`; `trim_spread.py` compares the model's spread of ideal trim codes with the midscale samples of a sign-off run, and `history_convert.py` runs whole conversions astride 255/256 after a conversion history (a hand run) |
 | `signoff/` | `selsar.toml` (the locked rows with our own), the locked `selsar.limits.toml`, `crossings.toml` (block benches at the crossings), `cdac_array.toml` (the drawn array) and `pending` |
 | `tests/` | tests of the measurement scripts, the model, the layout script and the plot scripts; `cases/` holds their inputs and `faults/` the planted faults |
 | `doc/` | `datasheet.rst` with `characteristics.rst` (generated) and `img/` (generated plots), `design_review.rst` (review table), `failures.rst` (design failures with cause and fix), `crossings.rst` (generated) and `signoff_time.rst` (generated, every run of the CI run with its start) |
