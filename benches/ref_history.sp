@@ -4,7 +4,7 @@
 * back from an idle, then two more after idles of 17 cycles each. Bit 8's decision is
 * judged against the preamp's own settled response, whose gain and offset come from bit 1
 * and bit 0 of the same conversion, two and one LSB above the tap after eight cycles there.
-* The tap's shift at every decision is the tap_kick figure.
+* The tap's largest shift from its idle level at the decisions is printed as well.
 
 .include $ROOT/spice/selsar_core.spice
 .include $ROOT/benches/ref_history_drive.inc
@@ -20,7 +20,7 @@ vref_src vref_src 0 {vref}
 rvref vref_src vref 50
 iibias 0 ibias dc 1u
 
-* bit 8's trial lands half an LSB below the tap, so the preamp is linear at its decision
+* bit 8's trial lands within an LSB of the tap, so the preamp is linear at its decision
 vin_src vin_src 0 {0.325 - 0.5*lsb}
 rvin vin_src vin 1k
 

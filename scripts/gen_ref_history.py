@@ -36,11 +36,15 @@ def levels(first):
 
 
 def schedule(edges):
-    """Each logic signal's level after every edge; the controller idles after the last conversion."""
+    """Each logic signal's level after every edge. The controller idles on the edge after a
+    conversion's cycle 14 unless the next conversion starts there."""
+    idle = {"sample": 0, "refsel": 1, **{f"dac{bit}": 0 for bit in range(9)}}
     events = {}
     for first in edges:
         events.update(levels(first))
-    events[edges[-1] + 14] = {"sample": 0, "refsel": 1, **{f"dac{bit}": 0 for bit in range(9)}}
+    for first in edges:
+        if first + 14 not in edges:
+            events[first + 14] = dict(idle)
     names = ["sample", "refsel"] + [f"dac{bit}" for bit in range(8, -1, -1)]
     # The switch starts closed, because an open one leaves the top plate without an operating point.
     state = {"sample": 1, "refsel": 1, **{f"dac{bit}": 0 for bit in range(9)}}

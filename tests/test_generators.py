@@ -60,6 +60,19 @@ def test_history_drive_follows_the_controller_in_the_lower_half():
     assert levels_after(changes["dac0"], initial["dac0"], first + 14) == 0
 
 
+def test_history_drive_idles_between_spaced_conversions():
+    edges = [1, 15, 15 + 14 + 17]
+    initial, changes = gen_ref_history.schedule(edges)
+    for edge in range(29, 46):
+        assert levels_after(changes["refsel"], initial["refsel"], edge) == 1
+        assert levels_after(changes["sample"], initial["sample"], edge) == 0
+        assert levels_after(changes["dac1"], initial["dac1"], edge) == 0
+    # the back-to-back pair runs straight on, with REFSEL low through its cycle 14
+    assert levels_after(changes["refsel"], initial["refsel"], 14) == 0
+    assert levels_after(changes["refsel"], initial["refsel"], 46) == 1
+    assert levels_after(changes["refsel"], initial["refsel"], 46 + 4) == 0
+
+
 LIBRARY = """\
 .subckt sg13g2_nand2_1 Y A B VDD VSS
 .ends
