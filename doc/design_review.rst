@@ -267,10 +267,13 @@ deck. R3-3 and R3-4 are open and are listed with the runs that will cover them.
        error of the deck, with its sign, into bit 8's lower-half decision of every die.
      - ref_history row (the deck run inside the model bench at each locked corner),
        x_ref_history at every crossing, tap_kick and x_tap_kick
-     - Met where run. Bit 8's error reads 0.003, 0.045 and 0.001 LSB at tt, ss_cold and
-       ff_hot, and 0.005, 0.002, 0.003 and 0.002 LSB at ss_hot_low, sf_cold, fs_cold and
-       ss_cold_bcs (hand runs of the deck, schematic with the extracted array); the other
-       crossings are first run in CI. tap_kick reads 0.102, 0.074 and 0.139 LSB at the
+     - Met where measured. Bit 8's error reads 0.003, 0.045 and 0.001 LSB at tt, ss_cold
+       and ff_hot (model bench in CI on ab4d3e6) and 0.0006 to 0.019 LSB at ten of the 11
+       crossings (crossings.toml in the same run, schematic with the extracted array). At
+       fs_hot the run stopped with 'timestep too small' at VREF after the eighth
+       conversion and gave no value, so x_ref_history is on the pending list; that run and
+       a stop of dac_settle at fs_cold in the bootstrap's p-well diode are of the kind
+       that R3-3 asks to fix. tap_kick reads 0.102, 0.074 and 0.139 LSB at the
        locked corners and 0.180 and 0.158 LSB at the two ff, 85 C, wcs crossings (hand
        runs), below the old design's 0.130, 0.095, 0.184, 0.205 and 0.187.
        Whole conversions at ss_cold of 0.325073 V now give 256 both as the first after

@@ -381,3 +381,14 @@ Bit 8's lower-half decision followed the conversion history
   0.102, 0.074 and 0.139 LSB at tt, ss_cold and ff_hot and 0.180 and 0.158 LSB at the two
   ff, 85 C, wcs crossings (hand runs of the tap_kick deck), all below the old design's,
   and bit 8's error at ss_cold reads 0.045 LSB at most (ref_history, hand run).
+
+Crossing runs stopped after refsel's change
+  The first CI run with the changed refsel (ab4d3e6) stopped two crossing runs with
+  'timestep too small': ref_history at fs_hot at 40.56 us, at VREF on the edge where the
+  controller idles after the eighth conversion and every bottom plate returns to VREF
+  with the switch open, and dac_settle at fs_cold at 2.70 us in the bootstrap's isolated
+  p-well diode, although both decks carry the 1 Tohm node shunt. dac_settle had passed
+  at fs_cold before the change (45.9 ns, CI on bf3f1c5), and a run of it alone
+  repeated the stop at the same instant, so it follows the solver's path through the
+  changed circuit, as the stop with a moving input does. Both rows are on the pending
+  list until the cause is found and fixed.

@@ -32,12 +32,13 @@ latch output reaches the logic the same way.
 ## Results
 
 These figures come from `signoff run` on every configuration in CI on a fresh clone of
-commit bf3f1c5 (2026-12-21), which ended SIGNOFF PASS on each, except the rows marked as
-hand runs. Since that run refsel's precharge window is shorter and its reservoir rests
-above the tap (doc/failures.rst, "Bit 8's lower-half decision followed the conversion
-history"), and the model draws each die's trim ladder. The rows of tap_kick, ref_history
-and the model come from `signoff sim` and hand runs of the changed circuit at each
-corner. The other rows are from the circuit before the change. Every block is simulated from its schematic, with estimated wire loads
+commit ab4d3e6 (2026-12-21), the first run with refsel's short precharge window, its
+reservoir above the tap and the model's dies drawing their own trim ladders
+(doc/failures.rst, "Bit 8's lower-half decision followed the conversion history"). In that
+run two crossing runs stopped with 'timestep too small' and gave no value (ref_history at
+fs_hot, dac_settle at fs_cold), so crossings.toml ended SIGNOFF FAIL. Both rows are now on
+the pending list with their cause, and the stops are the subject of review finding R3-3.
+Every block is simulated from its schematic, with estimated wire loads
 between blocks, except the capacitor array, which is drawn and simulated from its
 extracted layout (capacitance only) in every bench. Rows marked model come from the
 Python model (`model/`), fed by block runs at the same corner, over 200 dies, each
@@ -55,21 +56,21 @@ corners and the crossings.
 | Preamplifier tail VDS (tail_headroom) | at least 100 mV | 333 | 160 | 512 | met |
 | Bottom-plate settling (dac_settling) | 178.5 ns | 35.5 | 88.7 | 40.8 | met |
 | Hold droop over one conversion, off current and VIN coupling (hold_droop) | 0.25 LSB | 0.0011 | 0.00001 | 0.116 | met |
-| Ladder current (ladder_current) | 1 uA | 0.833 | 0.765 | 0.915 | met |
+| Ladder current (ladder_current) | 1 uA | 0.819 | 0.752 | 0.900 | met |
 | Largest and smallest trim step (trim_step, trim_monotonic) | 0.55 and at least 0.45 LSB | 0.525, 0.523 | 0.524, 0.522 | 0.528, 0.525 | met |
 | Trim span (trim_span) | at least 15.5 LSB | 16.25 | 16.22 | 16.31 | met |
-| Ideal trim code of the untrimmed die, 8 mismatch samples (trim_window) | 2 to 29 | 14.62 to 17.01 | | | met |
-| Midscale error of each die trimmed at tt, 8 mismatch samples (trimmed_midscale, own) | 0.8 LSB | 0.20 | 0.46 | 0.58 | met |
-| Trim steps over 8 mismatch samples (trim_step_mismatch, trim_monotonic_mismatch, own) | 0.55 and at least 0.45 LSB | 0.536, 0.516 | | | met |
+| Ideal trim code of the untrimmed die, 8 mismatch samples (trim_window) | 2 to 29 | 14.49 to 16.88 | | | met |
+| Midscale error of each die trimmed at tt, 8 mismatch samples (trimmed_midscale, own) | 0.8 LSB | 0.26 | 0.46 | 0.32 | met |
+| Trim steps over 8 mismatch samples (trim_step_mismatch, trim_monotonic_mismatch, own) | 0.55 and at least 0.45 LSB | 0.537, 0.517 | | | met |
 | Three conversions from the operating point, nominal trim (sim_function, own) | 4 LSB | 1 | 2 | 1 | met |
 | Largest terminal-pair voltage in the bootstrap (soa, own) | 1.6 V | 1.436 | 1.420 | 1.440 | met |
 | Code error of the two conversions after a 10 ms idle with the clock stopped (idle_wake, own) | 4 LSB | 2 | 2 | 1 | met |
 | Sampling switch control through that idle, entered from the tracking cycles (idle_switch_open, own) | 0.1 V | 0.000 | 0.000 | 0.000 | met |
-| Tap shift over four lower-half conversions (tap_kick, own) | 0.25 LSB | 0.102 | 0.074 | 0.139 | met, hand runs after the refsel change |
-| Bit 8's lower-half decision against its settled value, after an idle, eight back to back and after 6 us idles (ref_history, own) | 0.1 LSB | 0.003 | 0.045 | 0.001 | met, hand runs after the refsel change |
+| Tap shift over four lower-half conversions (tap_kick, own) | 0.25 LSB | 0.102 | 0.074 | 0.139 | met; 0.180 and 0.158 at the two ff, 85 C, wcs crossings |
+| Bit 8's lower-half decision against its settled value, after an idle, eight back to back and after 6 us idles (ref_history, own) | 0.1 LSB | 0.003 | 0.045 | 0.001 | met; 0.0006 to 0.019 at ten crossings, no value at fs_hot (pending) |
 | HD2 of held values, 95 kHz sine (sampling_hd2_stretch, own stretch) | 89 uV | 4.3 | 11.0 | 4.6 | met |
 | Largest bit-weight error of the extracted array (array_weights, cdac_array.toml) | 0.05 LSB | 0.007 | 0.006 | 0.008 | met, extracted; drc, lvs and pex pass |
-| Power at typical, with the logic and VREF current (power) | 40 uW | 26.87 | | | met |
+| Power at typical, with the logic and VREF current (power) | 40 uW | 26.78 | | | met |
 | Midscale DNL after trim, worst of 200 dies (midscale_dnl, and its 0.5 LSB stretch) | 0.8 LSB | 0.26 | 0.71 | 0.62 | met, model; stretch missed at ss_cold and ff_hot |
 | SNDR, -1 dBFS sine near 95 kHz, worst of 200 dies (sndr) | at least 55 dB | 58.3 | 57.9 | 57.6 | met, model |
 | SFDR, same sine (sfdr_stretch) | at least 70 dB | 64.8 | 64.2 | 63.1 | stretch missed, model |
@@ -79,16 +80,15 @@ corners and the crossings.
 | Routing violations (flow_routing) | 0 | 0 | | | met, routed controller |
 | Worst setup and hold slack, slow and fast Liberty, 5% derate (flow_setup, flow_hold) | at least 0 ns | 9.04, 0.164 | | | met, routed controller |
 
-The three model rows come from the model bench run alone at each corner with the changed
-refsel (`signoff sim signoff/selsar.toml model`), in which every die draws its own trim
-ladder from 16 mismatch runs and takes bit 8's settling error from the ref_history deck
-(`model/README.md`). The dies' ideal trim codes at tt spread as the midscale bench's
-samples do (sigma 0.65 against 0.75 codes), so a die can sit almost half a trim step from
-the code it is given. That leaves up to 0.26 LSB at tt, and the drift to the corner adds
-to it, which is why the 0.5 LSB stretch row is missed at ss_cold and ff_hot.
+In the three model rows every die draws its own trim ladder from 16 mismatch runs and
+takes bit 8's settling error from the ref_history deck (`model/README.md`). The dies'
+ideal trim codes at tt spread as the midscale bench's samples do (sigma 0.65 against
+0.75 codes in hand runs), so a die can sit almost half a trim step from the code it is
+given. That leaves up to 0.26 LSB at tt, and the drift to the corner adds to it, which is
+why the 0.5 LSB stretch row is missed at ss_cold and ff_hot.
 
 Each die is trimmed at tt and keeps its code at the corners, where its midscale error
-reads at most 0.46 LSB at ss_cold and 0.58 LSB at ff_hot (8 samples a corner). Part of the
+reads at most 0.46 LSB at ss_cold and 0.32 LSB at ff_hot (8 samples a corner). Part of the
 top plate's capacitance does not follow the MIM's cap corner and moves midscale by a few
 tenths of an LSB there. The array's own share of it fell from 178 fF to 65 fF once each
 unit's bottom plate carried a Metal4 skirt under its gaps in place of grounded shields
