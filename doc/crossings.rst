@@ -9,8 +9,8 @@ with fast. The block benches are therefore run again at the crossings below, whi
 mix the MOS corner, supply, temperature and passive corners the other way round. Each
 row holds the specification's limit under a name of its own.
 
-Run: ``signoff run signoff/crossings.toml``, 2026-12-21 08:04 UTC, schematic with cdac_array extracted from its layout. Verdict: PASS.
-Figures that miss their limit or are missing: 0.
+Run: ``signoff run signoff/crossings.toml``, 2026-12-21 13:41 UTC, schematic with cdac_array extracted from its layout. Verdict: FAIL.
+Figures that miss their limit or are missing: 22.
 
 Corners
 -------
@@ -111,25 +111,39 @@ The last column is signoff's verdict on the row.
      - not run
      - not run
      - not run
-     - 0.2049
-     - 0.1868
+     - 0.1798
+     - 0.1579
      - not run
      - not run
      - pass
+   * - x_ref_history
+     - at most 0.1 LSB
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - error
    * - x_dac_settling
      - at most 178.5 ns
-     - 88.97
-     - 34.42
-     - 40.63
-     - 71.46
-     - 77.42
-     - 45.88
-     - 56.56
-     - 43.23
-     - 43.4
-     - 80.59
-     - 33.91
-     - pass
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - error
    * - x_comparator_noise (temp=85)
      - at most 120 uV
      - 85.3
@@ -188,29 +202,29 @@ The last column is signoff's verdict on the row.
      - pass
    * - x_ladder_current
      - at most 1 uA
-     - 0.824
-     - 0.8405
-     - 0.824
-     - 0.8407
-     - 0.824
-     - 0.8406
-     - 0.824
-     - 0.7492
-     - 0.7494
-     - 0.9334
-     - 0.9333
+     - 0.8104
+     - 0.8267
+     - 0.8104
+     - 0.8268
+     - 0.8104
+     - 0.8268
+     - 0.8104
+     - 0.7368
+     - 0.7371
+     - 0.918
+     - 0.9179
      - pass
    * - x_trim_step
      - at most 0.55 LSB
-     - 0.5219
-     - 0.5292
-     - 0.5219
-     - 0.5291
      - 0.522
+     - 0.529
+     - 0.5218
      - 0.5291
      - 0.5219
-     - 0.5181
+     - 0.5291
+     - 0.5218
      - 0.5175
+     - 0.5174
      - 0.5351
      - 0.5353
      - pass
@@ -218,15 +232,15 @@ The last column is signoff's verdict on the row.
      - at least 0.45 LSB
      - 0.52
      - 0.527
-     - 0.5199
-     - 0.5273
+     - 0.5198
+     - 0.5271
      - 0.52
      - 0.5271
      - 0.5199
+     - 0.5153
      - 0.5155
-     - 0.5156
      - 0.5332
-     - 0.5332
+     - 0.5331
      - pass
    * - x_trim_span
      - at least 15.5 LSB

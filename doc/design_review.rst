@@ -296,8 +296,9 @@ deck. R3-3 and R3-4 are open and are listed with the runs that will cover them.
        is missed at ss_cold and ff_hot (signoff/pending). The dies' ideal trim codes at tt have a mean of 15.97 and a
        sigma of 0.65 codes against 15.78 and 0.75 over the midscale bench's 8 samples of
        the CI run of bf3f1c5, which was before the refsel change (``scripts/trim_spread.py``
-       on those two logs: PASS, limits 0.5 code and a factor of 1.5). CI runs the check on
-       its own run.
+       on those two logs: PASS, limits 0.5 code and a factor of 1.5). In CI on ab4d3e6 the
+       check read a mean of 15.97 against 15.68 and sigmas of 0.65 against 0.73, a
+       difference of +0.29 code and a ratio of 1.13: PASS.
    * - R3-3
      - A whole-converter run with a coherent sine on VIN stopped with 'timestep too
        small' at the bootstrap's isolation diode; no bench moves VIN during a hold, and
@@ -320,6 +321,6 @@ deck. R3-3 and R3-4 are open and are listed with the runs that will cover them.
      - tests/faults/refsel_delay_typo.patch types refsel's delay resistor ten times too
        long, so the precharge window runs past bit 8's decision.
      - the fault in selsar.toml, which reruns midscale_dnl (model bench) at every corner
-     - A hand run of the ref_history deck with the typo read 44 LSB on bit 8's decision
-       at tt, far beyond what the 0.8 LSB midscale_dnl row allows. The fault itself is
-       first run in CI.
+     - Caught. A hand run of the ref_history deck with the typo read 44 LSB on bit 8's
+       decision at tt, and the fault failed midscale_dnl in CI on ab4d3e6, where all four
+       faults of selsar.toml were caught.

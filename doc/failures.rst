@@ -392,3 +392,11 @@ Crossing runs stopped after refsel's change
   repeated the stop at the same instant, so it follows the solver's path through the
   changed circuit, as the stop with a moving input does. Both rows are on the pending
   list until the cause is found and fixed.
+
+Sign-off time with the history deck
+  CI on ab4d3e6 took 113 minutes on 8 cores against 86 minutes for bf3f1c5. The ref_history
+  deck costs about 10 minutes of one core alone and up to 29 wall minutes on the loaded
+  machine, and it runs at the 11 crossings, inside the model bench at each locked corner
+  and again in both faults that rerun the model, whose three corners ran one after another
+  for 28 minutes at the end of the run. The next cut is the deck itself (its ten
+  conversions and two idles at full clock) and the faults' model reruns.
