@@ -14,6 +14,8 @@ KEPT = {8: 0, 7: 1, 6: 1, 5: 1, 4: 1, 3: 1, 2: 1, 1: 1, 0: 1}
 # a flip-flop's clock-to-output after the rising edge, and the logic-side edge
 DELAY_NS = 0.3
 RAMP_NS = 0.1
+# START low: switch open, REFSEL on VREF, every plate released
+IDLE = {"sample": 0, "refsel": 1, **{f"dac{bit}": 0 for bit in range(9)}}
 
 
 def starts(back_to_back=BACK_TO_BACK, spaced=SPACED, idle=IDLE_CYCLES):
@@ -26,7 +28,7 @@ def starts(back_to_back=BACK_TO_BACK, spaced=SPACED, idle=IDLE_CYCLES):
 
 def levels(first):
     """Logic levels set on each edge of one lower-half conversion entering cycle 1 at first."""
-    events = {first: {"sample": 1, "refsel": 1, **{f"dac{bit}": 0 for bit in range(9)}},
+    events = {first: dict(IDLE, sample=1),
               first + 3: {"sample": 0},
               first + 4: {"refsel": 0, "dac8": 1}}
     for cycle in range(5, 13):
@@ -38,16 +40,15 @@ def levels(first):
 def schedule(edges):
     """Each logic signal's level after every edge. The controller idles on the edge after a
     conversion's cycle 14 unless the next conversion starts there."""
-    idle = {"sample": 0, "refsel": 1, **{f"dac{bit}": 0 for bit in range(9)}}
     events = {}
     for first in edges:
         events.update(levels(first))
     for first in edges:
         if first + 14 not in edges:
-            events[first + 14] = dict(idle)
+            events[first + 14] = dict(IDLE)
     names = ["sample", "refsel"] + [f"dac{bit}" for bit in range(8, -1, -1)]
     # The switch starts closed, because an open one leaves the top plate without an operating point.
-    state = {"sample": 1, "refsel": 1, **{f"dac{bit}": 0 for bit in range(9)}}
+    state = dict(IDLE, sample=1)
     initial = dict(state)
     changes = {name: [] for name in names}
     for edge in sorted(events):
