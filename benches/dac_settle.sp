@@ -58,10 +58,10 @@ xloadclk clk_load lg_clk vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(xcore.top) v(xcore.ref) v(xcore.xcomp.pout) v(xcore.xcomp.nout)
-* At ss, 1.08 V, 85 C the run stopped with 'timestep too small' in the bootstrap's
-* isolation diode at bit 7's decision. A 1 Tohm shunt on every node lets it through
-* and draws 1.1 pA at most, far below the switch currents that settle the array.
-option rshunt=1e12
+* No node shunt: a 1 Tohm shunt on every node once let the run through at ss, 1.08 V,
+* 85 C, and after refsel's change it stopped the run at fs, 1.08 V, -40 C instead, with
+* 'timestep too small' at bit 7's decision. Without it every corner and crossing runs
+* (doc/failures.rst, "Crossing runs stopped after refsel's change").
 tran 0.1n 4.32u 0 1n
 
 let period = 357.142857e-9

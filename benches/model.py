@@ -93,7 +93,7 @@ def main():
     ideal = [die["ideal_trim"] for die in dies]
     print(f"ideal trim codes at tt and 27 C: {min(ideal):.2f} to {max(ideal):.2f}, codes given "
           f"{min(die['trim'] for die in dies)} to {max(die['trim'] for die in dies)}")
-    print(f"history_error_lsb = {max(abs(error) for error in corner['history_errors_lsb']):.4f}")
+    print(f"history_error_lsb = {corner['history_error_lsb']:.4f}")
     print(f"trim_code_mean = {trim_mean:.4f}")
     print(f"trim_code_sigma = {trim_sigma:.4f}")
     for name, largest, unit in (("midscale_dnl_lsb", True, "LSB"), ("half_dnl_lsb", True, "LSB"),

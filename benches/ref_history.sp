@@ -1,7 +1,7 @@
 * ref_history: bit 8's lower-half decision after a history of conversions, against the reference held on the tap
 
 * REFSEL toggles as the controller drives it over eight lower-half conversions back to
-* back from an idle, then two more after idles of 17 cycles each. Bit 8's decision is
+* back from an idle, then one more after an idle of 17 cycles (6 us). Bit 8's decision is
 * judged against the preamp's own settled response, whose gain and offset come from bit 1
 * and bit 0 of the same conversion, two and one LSB above the tap after eight cycles there.
 * The tap's largest shift from its idle level at the decisions is printed as well.
@@ -45,9 +45,9 @@ xloadclk clk_load lg_clk vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save v(xcore.top) v(xcore.tap) v(xcore.xcomp.pout) v(xcore.xcomp.nout)
-let stop = 20e-9 + ($&last_edge + 1)*357.142857e-9
-* the node shunt of dac_settle, which the same core needed at ss, 1.08 V, 85 C
-option rshunt=1e12
+let stop = 20e-9 + $&stop_edge*357.142857e-9
+* no node shunt: with a 1 Tohm shunt on every node the run stopped at fs, 1.08 V, 85 C
+* (doc/failures.rst, "Crossing runs stopped after refsel's change")
 tran 1n $&stop 0 5n
 
 let period = 357.142857e-9
@@ -93,6 +93,7 @@ while number lt $&conversions
   let number = number + 1
 end
 let shift_lsb = shift_worst/lsb
+echo "history_conversions = $&conversions"
 echo "history_error_lsb = $&worst"
 echo "tap_shift_lsb = $&shift_lsb"
 .endc

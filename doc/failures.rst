@@ -390,8 +390,25 @@ Crossing runs stopped after refsel's change
   p-well diode, although both decks carry the 1 Tohm node shunt. dac_settle had passed
   at fs_cold before the change (45.9 ns, CI on bf3f1c5), and a run of it alone
   repeated the stop at the same instant, so it follows the solver's path through the
-  changed circuit, as the stop with a moving input does. Both rows are on the pending
-  list until the cause is found and fixed.
+  changed circuit, as the stop with a moving input does.
+
+  Hand runs of the fs_cold dac_settle deck (each about 40 s) narrowed it down. The stop
+  came at the same instant, 1.3 ns after the comparator's clock fell, with the p-well
+  diode's series resistance, its high-injection knee or its breakdown taken out of a copy
+  of the kit's isolbox, and with the diode itself taken out the report named node VREF
+  instead: the diode is where ngspice gave up, not the cause. Raising ngspice's iteration
+  limit for a time point (itl4) to 50 or 200 changed nothing, so along that path there was
+  no converged solution at any step down to 1e-21 s. The run went through with the isolbox
+  left out, with the well's junction capacitance left out, and with the deck's own 1 Tohm
+  node shunt left out (46.8 ns); a 10 Gohm shunt stopped it at 3.77 us instead. The shunt
+  had been added to dac_settle when the same kind of stop came at ss, 1.08 V, 85 C, and it
+  had been copied into ref_history. Without the shunt, dac_settle ran at the three locked
+  corners and all 11 crossings (signoff sim at each, 2026-12-21, 32.9 to 89.9 ns), and the
+  cut-down ref_history deck below ran at all 11 crossings, fs_hot included (0.0006 to
+  0.019 LSB), and inside the model bench at the three locked corners. Both decks now run
+  without the shunt; model_toggle.sp and power_gates.sp keep theirs, which no run has yet
+  shown to stop. The cause inside ngspice, why a path meets a point with no converged
+  solution, is not found; review finding R3-3 keeps it open.
 
 Sign-off time with the history deck
   CI on ab4d3e6 took 113 minutes on 8 cores against 86 minutes for bf3f1c5. The ref_history
@@ -400,3 +417,18 @@ Sign-off time with the history deck
   and again in both faults that rerun the model, whose three corners ran one after another
   for 28 minutes at the end of the run. The next cut is the deck itself (its ten
   conversions and two idles at full clock) and the faults' model reruns.
+
+  Two cuts followed, with nothing dropped that a row reads. The deck ends on the edge after
+  the last conversion's bit 0 decision and runs one conversion after a 6 us idle in place
+  of two: in CI on ab4d3e6 the second read within 0.0003 LSB of the first at every corner
+  and crossing and was the largest error of its run only at ss_cold_bcs, by 0.0001 LSB.
+  That is 143 clock cycles in place of 175. Then the command benches share runs: a deck
+  whose inputs (its text without comments, and the content of every file it reads) match
+  a run already made for another corner or sample of the same bench in the same sign-off
+  run takes that run's log and files (``benches/selsar_run.py``). Each midscale sample
+  and the model bench at ss_cold and ff_hot repeat, at typical, runs of tt, and a hand
+  run of the model bench at the three corners shared 58 of its 152 runs, used 57.5 CPU
+  minutes against 76.7 in CI on ab4d3e6 and printed the same figures to the last digit.
+  Measured here as well: eight copies of one deck at once each took 43% more CPU than
+  one alone (144 s against 101 s), and 24 at once took no more than eight, so the sign-off
+  time follows the CPU of the runs and not how many run at once.

@@ -143,17 +143,20 @@ def corner(folder, header, netlist, tag, seed):
     return found
 
 
-HISTORY_CONVERSIONS = 10
-
-
 def history(folder, header, netlist):
-    """Bit 8's lower-half error after each conversion of ref_history.sp. The model takes the
-    largest, with its sign, for every lower-half conversion."""
+    """Bit 8's lower-half error after each conversion of ref_history.sp, which prints how many
+    it ran. The model takes the largest, with its sign, for every lower-half conversion."""
     text = deck_text("ref_history", header, netlist).replace("$ROOT", str(ROOT))
     log = selsar_run.run_deck(folder, "ref_history", text, minutes=45)
-    errors = [measured(log, f"bit8_error_lsb_{number}") for number in range(HISTORY_CONVERSIONS)]
+    count = measured(log, "history_conversions")
+    if count != int(count) or count < 2:
+        raise RunError(f"history_conversions = {count} is not a count of conversions")
+    errors = [measured(log, f"bit8_error_lsb_{number}") for number in range(int(count))]
     worst = max(errors, key=abs)
-    return {"bit8_history_v": worst * LSB, "history_errors_lsb": errors,
+    largest = measured(log, "history_error_lsb")
+    if abs(largest - abs(worst)) > 1e-3:
+        raise RunError(f"history_error_lsb = {largest} is not the largest of the conversions' errors")
+    return {"bit8_history_v": worst * LSB, "history_errors_lsb": errors, "history_error_lsb": largest,
             "history_tap_shift_lsb": measured(log, "tap_shift_lsb")}
 
 

@@ -5,9 +5,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-# conversions back to back, then conversions after idles near the reservoir's time constant
+# conversions back to back, then one after an idle near the reservoir's time constant
 BACK_TO_BACK = 8
-SPACED = 2
+SPACED = 1
 IDLE_CYCLES = 17
 # lower-half code 255, which releases bit 8 and keeps bits 7 to 0
 KEPT = {8: 0, 7: 1, 6: 1, 5: 1, 4: 1, 3: 1, 2: 1, 1: 1, 0: 1}
@@ -78,7 +78,8 @@ def text():
         f".csparam conversions={len(edges)}",
     ]
     lines += [f".csparam back_to_back={BACK_TO_BACK}", f".csparam idle_cycles={IDLE_CYCLES}"]
-    lines.append(f".csparam last_edge={edges[-1] + 14}")
+    # the run ends on the rising edge after the last conversion's bit 0 decision
+    lines.append(f".csparam stop_edge={edges[-1] + 13}")
     lines += [source(name, initial[name], changes[name]) for name in changes]
     return "\n".join(lines) + "\n"
 

@@ -135,7 +135,8 @@ def test_a_ladder_run_missing_a_tap_fails(tmp_path, monkeypatch):
 
 def history_log(errors, shift=0.09):
     lines = [f"bit8_error_lsb_{number} = {error}" for number, error in enumerate(errors)]
-    return "\n".join(lines + [f"history_error_lsb = {max(abs(error) for error in errors)}",
+    return "\n".join(lines + [f"history_conversions = {len(errors)}",
+                              f"history_error_lsb = {max(abs(error) for error in errors)}",
                               f"tap_shift_lsb = {shift}"]) + "\n"
 
 
@@ -153,7 +154,7 @@ def test_history_takes_the_largest_error_with_its_sign(tmp_path, monkeypatch, er
     monkeypatch.setattr(blocks.selsar_run, "run_deck", fake_run_deck)
     found = blocks.history(tmp_path, ".temp 27\n", "/tmp/cells.spice")
     assert found["bit8_history_v"] == pytest.approx(taken * blocks.LSB)
-    assert found["history_errors_lsb"] == errors
+    assert found["history_errors_lsb"] == errors and found["history_error_lsb"] == abs(taken)
     assert "$ROOT" not in decks[0] and ".include /tmp/cells.spice" in decks[0]
 
 
@@ -161,4 +162,17 @@ def test_a_history_run_missing_a_conversion_fails(tmp_path, monkeypatch):
     log = history_log([0.1] * 10).replace("bit8_error_lsb_7 = 0.1\n", "")
     monkeypatch.setattr(blocks.selsar_run, "run_deck", lambda folder, name, text, minutes=30: log)
     with pytest.raises(blocks.RunError, match="bit8_error_lsb_7"):
+        blocks.history(tmp_path, ".temp 27\n", "/tmp/cells.spice")
+
+
+@pytest.mark.parametrize("edit", [
+    ("history_conversions = 10", "history_conversions = 11"),   # one more than printed
+    ("history_conversions = 10", "history_conversions = 9.5"),  # not a count
+    ("history_conversions = 10\n", ""),                         # no count
+    ("history_error_lsb = 0.9", "history_error_lsb = 0.45"),    # not the largest
+])
+def test_a_garbled_history_count_or_largest_fails(tmp_path, monkeypatch, edit):
+    log = history_log([0.1] * 9 + [-0.9]).replace(*edit)
+    monkeypatch.setattr(blocks.selsar_run, "run_deck", lambda folder, name, text, minutes=30: log)
+    with pytest.raises(blocks.RunError):
         blocks.history(tmp_path, ".temp 27\n", "/tmp/cells.spice")

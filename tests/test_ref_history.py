@@ -20,7 +20,7 @@ KICKED = (3, 9, 0.12)
 
 
 def errors():
-    return [-0.05 * number for number in range(10)]
+    return [-0.05 * number for number in range(len(gen_ref_history.starts()))]
 
 
 def instants():
@@ -48,7 +48,7 @@ def deck(stop_edges=0):
     text = (ROOT / "benches" / "ref_history.sp").read_text()
     control = text[text.index(".control"):text.index(".endc") + len(".endc")]
     if stop_edges:
-        control = control.replace("($&last_edge + 1)", f"($&last_edge - {stop_edges})")
+        control = control.replace("$&stop_edge*", f"($&stop_edge - {stop_edges})*")
     points = instants()
     top = pwl([(time, top) for time, top, _, _ in points])
     tap = pwl([(time, tap) for time, _, tap, _ in points])
@@ -89,7 +89,8 @@ def test_known_errors_and_tap_kick_are_read_back(tmp_path):
     log = run(tmp_path, deck())
     for number, error in enumerate(errors()):
         assert printed(log, f"bit8_error_lsb_{number}") == pytest.approx(error, abs=0.005)
-    assert printed(log, "history_error_lsb") == pytest.approx(0.45, abs=0.005)
+    assert printed(log, "history_conversions") == len(errors()) == 9
+    assert printed(log, "history_error_lsb") == pytest.approx(0.40, abs=0.005)
     assert printed(log, "tap_shift_lsb") == pytest.approx(KICKED[2], abs=0.005)
 
 

@@ -207,3 +207,11 @@ def test_garbled_report_fails(config, text):
     (config / "report.json").write_text(text)
     with pytest.raises(signoff_time.TimeError):
         signoff_time.read_configuration(config)
+
+
+def test_shared_runs_folder_is_not_a_run(config, capsys):
+    bench = config / "spec" / "model"
+    command_run(bench / "tt", STAMP, 600, "shared runs: 3 ngspice runs took the log of a run\ncpu_seconds: 600\n")
+    write(bench / ".shared_runs" / "0a1b" / "log.txt", STAMP + 10, "value = 1\n")
+    write(bench / ".shared_runs" / "0a1b.lock", STAMP + 10)
+    assert "| selsar | model | 1 corner | 10.0 | 10.0 |" in table(capsys, config)

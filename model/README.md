@@ -41,8 +41,9 @@ so the model would be off by two codes in the lower half without them.
 Bit 8 is the first decision after the reference moves to the tap, so the preamp may not
 have settled from the reservoir's step when it decides. `benches/ref_history.sp` runs the
 core through a first conversion after an idle, eight lower-half conversions back to back
-and two after 6 us idles, and compares bit 8's decision with the preamp's settled response
-in the same conversion. The model adds the largest of those ten errors, with its sign, to
+and one after a 6 us idle, and compares bit 8's decision with the preamp's settled response
+in the same conversion. The deck prints how many conversions it ran, and the model adds the
+largest of those nine errors, with its sign, to
 TOP - REF at bit 8's lower-half decision of every die. It moves the 255/256 transition and
 nothing else. With refsel's old 115 ns window it read -0.65 LSB at ss_cold; the window
 now ends early and it reads 0.045 LSB there (hand run of the deck).
