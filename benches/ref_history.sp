@@ -46,8 +46,10 @@ xloadclk clk_load lg_clk vdd 0 sg13g2_buf_1
 set num_threads=1
 save v(xcore.top) v(xcore.tap) v(xcore.xcomp.pout) v(xcore.xcomp.nout)
 let stop = 20e-9 + $&stop_edge*357.142857e-9
-* no node shunt: with a 1 Tohm shunt on every node the run stopped at fs, 1.08 V, 85 C
-* (doc/failures.rst, "Crossing runs stopped after refsel's change")
+* A 1 Tohm shunt on every node. With it the run stops at fs, 1.08 V, 85 C; without it,
+* it stops at tt with the drawn array of the array_bit8_short_pair fault, which leaves the
+* fault uncaught (doc/failures.rst, "Crossing runs stopped after refsel's change").
+option rshunt=1e12
 tran 1n $&stop 0 5n
 
 let period = 357.142857e-9

@@ -267,13 +267,15 @@ deck. R3-3 and R3-4 are open and are listed with the runs that will cover them.
        error of the deck, with its sign, into bit 8's lower-half decision of every die.
      - ref_history row (the deck run inside the model bench at each locked corner),
        x_ref_history at every crossing, tap_kick and x_tap_kick
-     - Met where measured. Bit 8's error reads 0.003, 0.045 and 0.001 LSB at tt, ss_cold
-       and ff_hot (model bench in CI on ab4d3e6) and 0.0006 to 0.019 LSB at ten of the 11
-       crossings (crossings.toml in the same run, schematic with the extracted array). At
-       fs_hot the run stopped with 'timestep too small' at VREF after the eighth
-       conversion and gave no value, so x_ref_history is on the pending list; that run and
-       a stop of dac_settle at fs_cold in the bootstrap's p-well diode are of the kind
-       that R3-3 asks to fix. tap_kick reads 0.102, 0.074 and 0.139 LSB at the
+     - Met at the locked corners and at ten crossings; no value at fs_hot (pending). Bit
+       8's error reads 0.003, 0.045 and 0.001 LSB at tt, ss_cold and ff_hot (model bench)
+       and 0.0006 to 0.019 LSB at the 11 crossings with the deck's node shunt taken out
+       (CI on ddc7014 and signoff sim at each crossing, schematic with the extracted
+       array). Without the shunt the deck stopped under the array_bit8_short_pair fault at
+       tt and the fault went uncaught, so the deck keeps it, and with it the fs_hot run
+       stops with 'timestep too small' (doc/failures.rst, "Crossing runs stopped after
+       refsel's change"). The deck now runs one conversion after the 6 us idle in place
+       of two. tap_kick reads 0.102, 0.074 and 0.139 LSB at the
        locked corners and 0.180 and 0.158 LSB at the two ff, 85 C, wcs crossings (hand
        runs), below the old design's 0.130, 0.095, 0.184, 0.205 and 0.187.
        Whole conversions at ss_cold of 0.325073 V now give 256 both as the first after
@@ -306,7 +308,11 @@ deck. R3-3 and R3-4 are open and are listed with the runs that will cover them.
      - serious
      - Open.
      - ``make spectrum`` (to be built), the sine on transistors beside the model
-     - Open.
+     - Open. Two stops of the same kind in CI on ab4d3e6 (dac_settle at fs_cold, in the
+       same diode, and ref_history at fs_hot) went away with the 1 Tohm node shunt taken
+       out of those decks; hand runs showed that the diode is only where ngspice gave up
+       and that no step size converged at that instant (doc/failures.rst). The sine run's
+       stop is not yet reproduced or explained.
    * - R3-4
      - The power bench's gate run uses the unplaced netlist (2.82 uW), while OpenSTA puts
        the routed controller at 7.44 uW.

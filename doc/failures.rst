@@ -405,10 +405,16 @@ Crossing runs stopped after refsel's change
   had been copied into ref_history. Without the shunt, dac_settle ran at the three locked
   corners and all 11 crossings (signoff sim at each, 2026-12-21, 32.9 to 89.9 ns), and the
   cut-down ref_history deck below ran at all 11 crossings, fs_hot included (0.0006 to
-  0.019 LSB), and inside the model bench at the three locked corners. Both decks now run
-  without the shunt; model_toggle.sp and power_gates.sp keep theirs, which no run has yet
-  shown to stop. The cause inside ngspice, why a path meets a point with no converged
-  solution, is not found; review finding R3-3 keeps it open.
+  0.019 LSB), and inside the model bench at the three locked corners. dac_settle now runs
+  without the shunt. The first CI run of ref_history without it (ddc7014) stopped it in
+  the model bench at tt under the array_bit8_short_pair fault, at 6.99 us, on bit 8's
+  decision of the second conversion, again reported at the p-well diode, so the fault gave
+  no value and was not caught. ref_history keeps the shunt, and its fs_hot crossing, which
+  stops with it, is back on the pending list. All three stops came 1 to 2 ns after the
+  comparator's clock fell, while its latch regenerates, in decks that drive the core's
+  clock pin with 0.1 ns edges from an ideal source; the cause inside ngspice, why a path
+  meets a point with no converged solution, is not found, and review finding R3-3 keeps
+  it open. model_toggle.sp and power_gates.sp keep their shunts.
 
 Sign-off time with the history deck
   CI on ab4d3e6 took 113 minutes on 8 cores against 86 minutes for bf3f1c5. The ref_history

@@ -54,7 +54,7 @@ corners and the crossings.
 | 8 DC codes against the endpoint line, typical trim (inl_typical, inl_corners) | 1.5 LSB at tt, 2.5 at every corner | 1.01 | 0.52 | 1.37 | met, extracted array |
 | Comparator noise at 85 C, estimated from .noise (comparator_noise) | 120 uV | 84.7 | 79.3 | 92.4 | met |
 | Preamplifier tail VDS (tail_headroom) | at least 100 mV | 333 | 160 | 512 | met |
-| Bottom-plate settling (dac_settling) | 178.5 ns | 35.5 | 88.7 | 40.8 | met |
+| Bottom-plate settling (dac_settling) | 178.5 ns | 34.6 | 89.5 | 40.2 | met; 32.9 to 89.9 at the 11 crossings |
 | Hold droop over one conversion, off current and VIN coupling (hold_droop) | 0.25 LSB | 0.0011 | 0.00001 | 0.116 | met |
 | Ladder current (ladder_current) | 1 uA | 0.819 | 0.752 | 0.900 | met |
 | Largest and smallest trim step (trim_step, trim_monotonic) | 0.55 and at least 0.45 LSB | 0.525, 0.523 | 0.524, 0.522 | 0.528, 0.525 | met |
@@ -67,7 +67,7 @@ corners and the crossings.
 | Code error of the two conversions after a 10 ms idle with the clock stopped (idle_wake, own) | 4 LSB | 2 | 2 | 1 | met |
 | Sampling switch control through that idle, entered from the tracking cycles (idle_switch_open, own) | 0.1 V | 0.000 | 0.000 | 0.000 | met |
 | Tap shift over four lower-half conversions (tap_kick, own) | 0.25 LSB | 0.102 | 0.074 | 0.139 | met; 0.180 and 0.158 at the two ff, 85 C, wcs crossings |
-| Bit 8's lower-half decision against its settled value, after an idle, eight back to back and after 6 us idles (ref_history, own) | 0.1 LSB | 0.003 | 0.045 | 0.001 | met; 0.0006 to 0.019 at ten crossings, no value at fs_hot (pending) |
+| Bit 8's lower-half decision against its settled value, after an idle, eight back to back and after a 6 us idle (ref_history, own) | 0.1 LSB | 0.003 | 0.045 | 0.001 | met; 0.0006 to 0.019 at ten crossings, no value at fs_hot (pending) |
 | HD2 of held values, 95 kHz sine (sampling_hd2_stretch, own stretch) | 89 uV | 4.3 | 11.0 | 4.6 | met |
 | Largest bit-weight error of the extracted array (array_weights, cdac_array.toml) | 0.05 LSB | 0.007 | 0.006 | 0.008 | met, extracted; drc, lvs and pex pass |
 | Power at typical, with the logic and VREF current (power) | 40 uW | 26.78 | | | met |
@@ -92,8 +92,9 @@ reads at most 0.46 LSB at ss_cold and 0.32 LSB at ff_hot (8 samples a corner). P
 top plate's capacitance does not follow the MIM's cap corner and moves midscale by a few
 tenths of an LSB there. The array's own share of it fell from 178 fF to 65 fF once each
 unit's bottom plate carried a Metal4 skirt under its gaps in place of grounded shields
-(doc/failures.rst). Bottom-plate settling at ss_cold reads 88.7 ns, against 81.9 ns before
-the skirts and the comparator change, still under the 90 ns design target. The worst code error at ss_cold (+4 LSB) is the first
+(doc/failures.rst). Bottom-plate settling at ss_cold reads 89.5 ns, against 81.9 ns before
+the skirts and the comparator change and 88.7 ns with the deck's node shunt, which the
+deck no longer carries, still under the 90 ns design target. The worst code error at ss_cold (+4 LSB) is the first
 conversion after power-up, 38 us after the supplies rise, while the tap is still waking
 (its time constant gives 67 us to 0.25 LSB at ss_cold, ladder bench). The power bench runs the
 converter with its controller cosimulated for the pin power, then the synthesised
