@@ -1,7 +1,7 @@
 .. Written by scripts/datasheet_tables.py from the runs below. Do not edit it by hand:
    run `make datasheet` to renew it.
 
-Runs: ``signoff run`` of signoff/selsar.toml, signoff/crossings.toml and signoff/cdac_array.toml in CI on a fresh clone of bf3f1c5, 2026-12-21.
+Runs: ``signoff run`` of signoff/selsar.toml, signoff/crossings.toml and signoff/cdac_array.toml in CI on a fresh clone of 13045ad, 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -26,18 +26,18 @@ Runs: ``signoff run`` of signoff/selsar.toml, signoff/crossings.toml and signoff
      - dc8, schematic with extracted array, locked corners
    * - Midscale DNL after trim, worst die
      - 
-     - 0.18
-     - 0.49
+     - 0.265
+     - 0.714
      - LSB
      - model bench, model, locked corners
    * - SNDR, -1 dBFS sine near 95 kHz, worst die
-     - 57.7
+     - 57.6
      - 58.3
      - 
      - dB
      - model bench, model, locked corners
    * - SFDR, -1 dBFS sine near 95 kHz, worst die
-     - 62.9
+     - 63.1
      - 64.8
      - 
      - dB
@@ -50,8 +50,8 @@ Runs: ``signoff run`` of signoff/selsar.toml, signoff/crossings.toml and signoff
      - dc8, model and schematic with extracted array, locked corners
    * - Power at VDD, VREF and IBIAS with the logic
      - 
-     - 26.9
-     - 26.9
+     - 26.8
+     - 26.8
      - uW
      - power, schematic with extracted array, tt
    * - Comparator input noise at 85 C, estimated from .noise
@@ -62,8 +62,8 @@ Runs: ``signoff run`` of signoff/selsar.toml, signoff/crossings.toml and signoff
      - comp_noise, schematic, locked corners and crossings
    * - Trim ladder current from VREF
      - 
-     - 0.833
-     - 0.933
+     - 0.819
+     - 0.918
      - uA
      - ladder, schematic, locked corners and crossings
    * - Largest trim step
@@ -74,7 +74,7 @@ Runs: ``signoff run`` of signoff/selsar.toml, signoff/crossings.toml and signoff
      - ladder, schematic, locked corners and crossings
    * - Smallest trim step
      - 0.515
-     - 0.523
+     - 0.524
      - 
      - LSB
      - ladder, schematic, locked corners and crossings
@@ -85,21 +85,21 @@ Runs: ``signoff run`` of signoff/selsar.toml, signoff/crossings.toml and signoff
      - LSB
      - ladder, schematic, locked corners and crossings
    * - Ideal trim code of the untrimmed die, 8 mismatch samples at tt
-     - 14.6
+     - 14.5
      - 
-     - 17.0
+     - 16.9
      - code
      - midscale, schematic with extracted array, tt
    * - Midscale error of a die trimmed at tt, 8 mismatch samples a corner
      - 
-     - 0.199
-     - 0.582
+     - 0.257
+     - 0.459
      - LSB
      - midscale, schematic with extracted array, locked corners
    * - Bottom-plate settling to 0.25 LSB
      - 
-     - 35.5
-     - 89.0
+     - 34.6
+     - 89.9
      - ns
      - dac_settle, schematic with extracted array, locked corners and crossings
    * - Held top plate droop over one conversion
@@ -110,8 +110,8 @@ Runs: ``signoff run`` of signoff/selsar.toml, signoff/crossings.toml and signoff
      - droop, schematic with extracted array, locked corners and crossings
    * - Tap shift over four lower-half conversions
      - 
-     - 0.13
-     - 0.205
+     - 0.102
+     - 0.18
      - LSB
      - tap_kick, schematic with extracted array, locked corners and crossings
    * - Preamplifier tail VDS, inputs at 0.45 V
@@ -152,13 +152,13 @@ Runs: ``signoff run`` of signoff/selsar.toml, signoff/crossings.toml and signoff
      - idle, schematic with extracted array, locked corners
    * - Largest trim step, 8 mismatch samples
      - 
-     - 0.536
-     - 0.536
+     - 0.537
+     - 0.537
      - LSB
      - ladder, schematic, tt
    * - Smallest trim step, 8 mismatch samples
-     - 0.516
-     - 0.516
+     - 0.517
+     - 0.517
      - 
      - LSB
      - ladder, schematic, tt

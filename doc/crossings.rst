@@ -9,8 +9,8 @@ with fast. The block benches are therefore run again at the crossings below, whi
 mix the MOS corner, supply, temperature and passive corners the other way round. Each
 row holds the specification's limit under a name of its own.
 
-Run: ``signoff run signoff/crossings.toml``, 2026-12-21 13:41 UTC, schematic with cdac_array extracted from its layout. Verdict: FAIL.
-Figures that miss their limit or are missing: 22.
+Run: ``signoff run signoff/crossings.toml``, 2026-12-21 20:24 UTC, schematic with cdac_array extracted from its layout. Verdict: OPEN.
+Figures that miss their limit or are missing: 11.
 
 Corners
 -------
@@ -132,18 +132,18 @@ The last column is signoff's verdict on the row.
      - error
    * - x_dac_settling
      - at most 178.5 ns
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - error
+     - 89.88
+     - 34.11
+     - 41.47
+     - 72.17
+     - 78.29
+     - 46.83
+     - 57.45
+     - 42.75
+     - 44.25
+     - 82.84
+     - 32.9
+     - pass
    * - x_comparator_noise (temp=85)
      - at most 120 uV
      - 85.3

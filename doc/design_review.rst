@@ -269,9 +269,10 @@ deck. R3-3 and R3-4 are open and are listed with the runs that will cover them.
        x_ref_history at every crossing, tap_kick and x_tap_kick
      - Met at the locked corners and at ten crossings; no value at fs_hot (pending). Bit
        8's error reads 0.003, 0.045 and 0.001 LSB at tt, ss_cold and ff_hot (model bench)
-       and 0.0006 to 0.019 LSB at the 11 crossings with the deck's node shunt taken out
-       (CI on ddc7014 and signoff sim at each crossing, schematic with the extracted
-       array). Without the shunt the deck stopped under the array_bit8_short_pair fault at
+       and 0.0006 to 0.019 LSB at the other ten crossings (CI on 13045ad, schematic with
+       the extracted array). With the deck's node shunt taken out, fs_hot read 0.0044 LSB
+       and the others the same range (CI on ddc7014 and signoff sim at each crossing).
+       Without the shunt the deck stopped under the array_bit8_short_pair fault at
        tt and the fault went uncaught, so the deck keeps it, and with it the fs_hot run
        stops with 'timestep too small' (doc/failures.rst, "Crossing runs stopped after
        refsel's change"). The deck now runs one conversion after the 6 us idle in place
@@ -300,7 +301,7 @@ deck. R3-3 and R3-4 are open and are listed with the runs that will cover them.
        the CI run of bf3f1c5, which was before the refsel change (``scripts/trim_spread.py``
        on those two logs: PASS, limits 0.5 code and a factor of 1.5). In CI on ab4d3e6 the
        check read a mean of 15.97 against 15.68 and sigmas of 0.65 against 0.73, a
-       difference of +0.29 code and a ratio of 1.13: PASS.
+       difference of +0.29 code and a ratio of 1.13: PASS, and the same in CI on 13045ad.
    * - R3-3
      - A whole-converter run with a coherent sine on VIN stopped with 'timestep too
        small' at the bootstrap's isolation diode; no bench moves VIN during a hold, and
@@ -328,5 +329,5 @@ deck. R3-3 and R3-4 are open and are listed with the runs that will cover them.
        long, so the precharge window runs past bit 8's decision.
      - the fault in selsar.toml, which reruns midscale_dnl (model bench) at every corner
      - Caught. A hand run of the ref_history deck with the typo read 44 LSB on bit 8's
-       decision at tt, and the fault failed midscale_dnl in CI on ab4d3e6, where all four
-       faults of selsar.toml were caught.
+       decision at tt, and the fault failed midscale_dnl in CI on ab4d3e6 and on 13045ad,
+       where all four faults of selsar.toml were caught.

@@ -437,4 +437,8 @@ Sign-off time with the history deck
   minutes against 76.7 in CI on ab4d3e6 and printed the same figures to the last digit.
   Measured here as well: eight copies of one deck at once each took 43% more CPU than
   one alone (144 s against 101 s), and 24 at once took no more than eight, so the sign-off
-  time follows the CPU of the runs and not how many run at once.
+  time follows the CPU of the runs and not how many run at once. CI on a fresh clone of
+  13045ad, with both cuts, took 80 minutes on 8 cores: 61 minutes of selsar.toml's spec
+  check and 19 of its faults check, against 85 and 28 on ab4d3e6. midscale used 111 CPU
+  minutes against 211, the model bench 48 against 77, and the two faults that rerun it 99
+  against 148.
