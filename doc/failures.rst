@@ -414,7 +414,12 @@ Crossing runs stopped after refsel's change
   comparator's clock fell, while its latch regenerates, in decks that drive the core's
   clock pin with 0.1 ns edges from an ideal source; the cause inside ngspice, why a path
   meets a point with no converged solution, is not found, and review finding R3-3 keeps
-  it open. model_toggle.sp and power_gates.sp keep their shunts.
+  it open. model_toggle.sp and power_gates.sp keep their shunts. Hand runs of the two
+  ref_history cases that stopped, with the clock pin driven as the whole-converter benches
+  drive it (1 ns edges through 100 ohm) in place of 0.1 ns edges from the source, went
+  through with and without the shunt: fs_hot read 0.0044 LSB, and tt under the
+  array_bit8_short_pair fault 0.0020 LSB (2026-12-21). That clock has not yet been run at
+  the other corners and crossings or under the other fault, so the deck keeps its clock.
 
 Sign-off time with the history deck
   CI on ab4d3e6 took 113 minutes on 8 cores against 86 minutes for bf3f1c5. The ref_history
