@@ -431,8 +431,9 @@ Sign-off time with the history deck
 
   Two cuts followed, with nothing dropped that a row reads. The deck ends on the edge after
   the last conversion's bit 0 decision and runs one conversion after a 6 us idle in place
-  of two: in CI on ab4d3e6 the second read within 0.0003 LSB of the first at every corner
-  and crossing and was the largest error of its run only at ss_cold_bcs, by 0.0001 LSB.
+  of two: in CI on ab4d3e6 the second's error never exceeded the first's by more than
+  0.0003 LSB at any corner or crossing, and it was the largest error of its run only at
+  ss_cold_bcs, by 0.0001 LSB.
   That is 143 clock cycles in place of 175. Then the command benches share runs: a deck
   whose inputs (its text without comments, and the content of every file it reads) match
   a run already made for another corner or sample of the same bench in the same sign-off
