@@ -429,7 +429,7 @@ Sign-off time with the history deck
   for 28 minutes at the end of the run. The next cut is the deck itself (its ten
   conversions and two idles at full clock) and the faults' model reruns.
 
-  Two cuts followed, with nothing dropped that a row reads. The deck ends on the edge after
+  Two cuts followed. The deck ends on the edge after
   the last conversion's bit 0 decision and runs one conversion after a 6 us idle in place
   of two: in CI on ab4d3e6 the second's error never exceeded the first's by more than
   0.0003 LSB at any corner or crossing, and it was the largest error of its run only at
