@@ -4,6 +4,7 @@ selsar conversions: DC inputs from the operating point
 
 .include run.spice
 .include benches/converter_from_op.inc
+.include benches/converter_codes.inc
 
 .tran 5n {tstop} 0 50n
 

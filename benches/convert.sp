@@ -43,8 +43,9 @@ vin_src vin_src 0 pwl(0 {vin0}
 + {tmove + 7*14*tcyc} {vin7} {tmove + 7*14*tcyc + 10n} {vin8})
 rvin vin_src vin 1k
 
-* supplies, trim pins, the converter and its output loads
+* supplies, trim pins, the macro and its output loads
 .include benches/converter_from_zero.inc
+.include benches/converter_pins.inc
 
 * clock and start through 100 ohm
 vclk clk_src 0 pulse(0 {vdd} {tclk0} 1n 1n {tcyc/2 - 1n} {tcyc})

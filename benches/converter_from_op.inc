@@ -1,6 +1,6 @@
 * Pins of the whole converter from the operating point, shared by the command
 * benches' decks. The run file sets trim and conversions and drives vin_src,
-* one value a conversion. START rises before the third clock edge, so the
+* one value a conversion. The deck adds the converter itself. START rises before the third clock edge, so the
 * first conversion's cycle 1 begins at edge0.
 
 * A 1 Tohm shunt on every node gives the operating point a DC path everywhere. Without
@@ -27,4 +27,3 @@ vstart start_src 0 pwl(0 0 {edge0 - tcyc/2} 0 {edge0 - tcyc/2 + 1n} {vdd})
 rstart start_src start 100
 
 .include spice/selsar_core.spice
-.include benches/converter_pins.inc

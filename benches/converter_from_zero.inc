@@ -1,6 +1,6 @@
 * Pins of the whole converter from zero, shared by the convert and idle decks:
 * supplies rising in 1 us and the static trim pins (deck parameter trim). The
-* deck adds VIN, CLK and START.
+* deck adds VIN, CLK, START and the converter itself.
 
 * supplies from zero
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -15,4 +15,3 @@ vtrim2 trim2 0 pwl(0 0 1u {vdd*(floor(trim/4) - 2*floor(trim/8))})
 vtrim1 trim1 0 pwl(0 0 1u {vdd*(floor(trim/2) - 2*floor(trim/4))})
 vtrim0 trim0 0 pwl(0 0 1u {vdd*(trim - 2*floor(trim/2))})
 
-.include benches/converter_pins.inc

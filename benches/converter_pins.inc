@@ -1,5 +1,6 @@
-* The converter and a kit-cell load on every digital output, shared by every
-* whole-converter deck. The including deck supplies the pins' sources.
+* The whole macro, D and DONE pin drivers included, and a kit-cell load on every
+* digital output, for the decks that judge the pins (convert, power). The
+* including deck supplies the pins' sources.
 
 xdut vin vref ibias clk start trim4 trim3 trim2 trim1 trim0
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 selsar

@@ -45,10 +45,8 @@ vtrim4 trim4 0 {vdd}
 vstart start 0 0
 
 xcore vin vref ibias clk start trim4 low low low low
-+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done
 + lg_clk lg_start lg_comp lg_sample lg_refsel
 + lg_dac8 lg_dac7 low low low low low low low
-+ low low low low low low low low low low low
 + vdd 0 selsar_core
 
 * outputs into the logic's inputs

@@ -51,8 +51,9 @@ vin_src vin_src 0 pwl(0 {vin0}
 + {tmove3} {vin3} {tmove3 + 10n} {vin4})
 rvin vin_src vin 1k
 
-* supplies, trim pins, the converter and its output loads
+* supplies, trim pins and the converter
 .include benches/converter_from_zero.inc
+.include benches/converter_codes.inc
 
 * The clock is two pulse trains in series: 34 edges for the first burst (the
 * last two with START low), 32 for the second. Nothing toggles in the idle.

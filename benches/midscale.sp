@@ -6,9 +6,11 @@ selsar midscale: one lower-half conversion near midscale, read at its last decis
 
 .include run.spice
 .include benches/converter_from_op.inc
+.include benches/converter_codes.inc
 
 .csparam held={edge0 + 3.5*tcyc - 5n} last={edge0 + 12.5*tcyc - 5n}
-.tran 5n {tstop} 0 50n
+* The run ends once the code is read, half a cycle after DONE rises.
+.tran 5n {edge0 + 13.5*tcyc + 20n} 0 50n
 
 .control
 save v(xdut.xcore.top) v(xdut.xcore.tap) v(vref)

@@ -7,6 +7,7 @@ selsar power: whole converter with the controller cosimulated, pin power and the
 
 .include run.spice
 .include benches/converter_from_op.inc
+.include benches/converter_pins.inc
 
 .tran 5n {tstop} 0 50n
 

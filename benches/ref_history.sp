@@ -32,10 +32,8 @@ vtrim4 trim4 0 {vdd}
 vlow low 0 0
 
 xcore vin vref ibias clk low trim4 low low low low
-+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done
 + lg_clk lg_start lg_comp lg_sample lg_refsel
 + lg_dac8 lg_dac7 lg_dac6 lg_dac5 lg_dac4 lg_dac3 lg_dac2 lg_dac1 lg_dac0
-+ low low low low low low low low low low low
 + vdd 0 selsar_core
 
 * outputs into the logic's inputs

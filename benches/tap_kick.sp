@@ -33,21 +33,9 @@ vtrim2 trim2 0 {vdd*(floor(trim/4) - 2*floor(trim/8))}
 vtrim1 trim1 0 {vdd*(floor(trim/2) - 2*floor(trim/4))}
 vtrim0 trim0 0 {vdd*(trim - 2*floor(trim/2))}
 
+* the converter without its pin drivers, since the figure is the tap's
 xdut vin vref ibias clk start trim4 trim3 trim2 trim1 trim0
-+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 selsar
-
-* a kit-cell load on every digital output
-xl9 l9 d9 vdd 0 sg13g2_buf_1
-xl8 l8 d8 vdd 0 sg13g2_buf_1
-xl7 l7 d7 vdd 0 sg13g2_buf_1
-xl6 l6 d6 vdd 0 sg13g2_buf_1
-xl5 l5 d5 vdd 0 sg13g2_buf_1
-xl4 l4 d4 vdd 0 sg13g2_buf_1
-xl3 l3 d3 vdd 0 sg13g2_buf_1
-xl2 l2 d2 vdd 0 sg13g2_buf_1
-xl1 l1 d1 vdd 0 sg13g2_buf_1
-xl0 l0 d0 vdd 0 sg13g2_buf_1
-xldone ldone done vdd 0 sg13g2_buf_1
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 selsar_converter
 
 .control
 set num_threads=1

@@ -1,11 +1,10 @@
 * selsar_core: analog blocks, interface cells and estimated wire loads between them
 * The logic sits outside this level (lg_* nets), so the same core serves the
-* cosimulated controller and its synthesised gates.
+* cosimulated controller and its synthesised gates. The D and DONE pin drivers sit
+* beside the core in the macro (selsar_pins below).
 .subckt selsar_core vin vref ibias clk start trim4 trim3 trim2 trim1 trim0
-+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done
 + lg_clk lg_start lg_comp lg_sample lg_refsel
 + lg_dac8 lg_dac7 lg_dac6 lg_dac5 lg_dac4 lg_dac3 lg_dac2 lg_dac1 lg_dac0
-+ lg_d9 lg_d8 lg_d7 lg_d6 lg_d5 lg_d4 lg_d3 lg_d2 lg_d1 lg_d0 lg_done
 + vdd vss
 
 * sampling and array
@@ -42,19 +41,6 @@ xdac2 dac2 lg_dac2 vdd vss sg13g2_buf_1
 xdac1 dac1 lg_dac1 vdd vss sg13g2_buf_1
 xdac0 dac0 lg_dac0 vdd vss sg13g2_buf_1
 
-* output pins
-xd9 d9 lg_d9 vdd vss sg13g2_buf_2
-xd8 d8 lg_d8 vdd vss sg13g2_buf_2
-xd7 d7 lg_d7 vdd vss sg13g2_buf_2
-xd6 d6 lg_d6 vdd vss sg13g2_buf_2
-xd5 d5 lg_d5 vdd vss sg13g2_buf_2
-xd4 d4 lg_d4 vdd vss sg13g2_buf_2
-xd3 d3 lg_d3 vdd vss sg13g2_buf_2
-xd2 d2 lg_d2 vdd vss sg13g2_buf_2
-xd1 d1 lg_d1 vdd vss sg13g2_buf_2
-xd0 d0 lg_d0 vdd vss sg13g2_buf_2
-xdone done lg_done vdd vss sg13g2_buf_2
-
 * estimated wire loads
 * The array's own wiring comes from its extraction. Only the routes between
 * blocks are estimated here: the top plate from the array's edge to the switch
@@ -68,3 +54,19 @@ xwvbp vbp vss cparasitic c=10f
 xwclk clk_i vss cparasitic c=30f
 xwsample sample vss cparasitic c=10f
 .ends selsar_core
+
+* output pin drivers, one sg13g2_buf_2 a pin
+.subckt selsar_pins d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done
++ lg_d9 lg_d8 lg_d7 lg_d6 lg_d5 lg_d4 lg_d3 lg_d2 lg_d1 lg_d0 lg_done vdd vss
+xd9 d9 lg_d9 vdd vss sg13g2_buf_2
+xd8 d8 lg_d8 vdd vss sg13g2_buf_2
+xd7 d7 lg_d7 vdd vss sg13g2_buf_2
+xd6 d6 lg_d6 vdd vss sg13g2_buf_2
+xd5 d5 lg_d5 vdd vss sg13g2_buf_2
+xd4 d4 lg_d4 vdd vss sg13g2_buf_2
+xd3 d3 lg_d3 vdd vss sg13g2_buf_2
+xd2 d2 lg_d2 vdd vss sg13g2_buf_2
+xd1 d1 lg_d1 vdd vss sg13g2_buf_2
+xd0 d0 lg_d0 vdd vss sg13g2_buf_2
+xdone done lg_done vdd vss sg13g2_buf_2
+.ends selsar_pins

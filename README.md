@@ -27,7 +27,11 @@ CLK, START --> [sar_logic] (SystemVerilog) --> SAMPLE, DAC[8:0], REFSEL, D[9:0],
 ```
 
 Every logic output reaches the analog blocks through an sg13g2_stdcell buffer, and the SR
-latch output reaches the logic the same way.
+latch output reaches the logic the same way. The D and DONE pin drivers (sg13g2_buf_2) sit
+beside the core in the macro. The convert and power benches simulate the whole macro with
+a kit-cell load on every pin; the benches that judge codes or analog nodes read the
+controller's own outputs and leave the drivers out, which saves about 30% of each
+conversion's CPU.
 
 ## Results
 
@@ -342,7 +346,7 @@ reltol 1e-3 moved codes at tt, so no code is compared here.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a block; `selsar_core.spice` is the top with estimated wire loads between blocks and the interface cells, `selsar_cosim.spice` adds the cosimulated controller and `selsar_gates.spice` the synthesised one |
+| `spice/` | one subcircuit a block; `selsar_core.spice` is the core with estimated wire loads between blocks and the interface cells, and the D and DONE pin drivers beside it; `selsar_cosim.spice` makes the macro with the cosimulated controller (and the converter without pin drivers), `selsar_gates.spice` the macro with the synthesised one |
 | `layout/` | `cdac_array.py`, the gdstk script that draws the unit array, and `cdac_array.png`, its picture |
 | `rtl/` | `sar_logic.sv`, the controller, and `sar_cosim.v`, its d_cosim wrapper |
 | `tb/` | the controller's cocotb testbench and its Icarus reset test |
