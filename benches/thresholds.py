@@ -5,17 +5,22 @@ Each trial is a two-cycle transient from the operating point. The first falling 
 decides an input 2 mV to one side of the candidate, so the judged decision on the
 second falling edge follows a decision of known sign, as in a conversion. A bisection
 in ngspice's control loop then walks the candidate onto the flip for each mode and
-each prior sign, and we report the mean of the two signs.
+each prior sign, and we report the mean of the two signs. The second sign's flip lies
+within 80 uV of the first's, so its bisection starts from a narrow window about it.
 """
 import re
 from pathlib import Path
 
 import selsar_run as sr
 
-# 13 steps over +-10 mV resolve 2.4 uV. The window holds the offset of a die whose
-# threshold moved from -2.5 mV at tt to beyond -5 mV at ff_hot in the 0.2 V mode.
-STEPS = 13
+# 10 steps over +-10 mV resolve 20 uV, a twelfth of a trim step. The window holds the
+# offset of a die whose threshold moved from -2.5 mV at tt to beyond -5 mV at ff_hot in
+# the 0.2 V mode.
+STEPS = 10
 SPAN = 0.010
+# the second prior sign: 4 steps over +-160 uV about the first sign's flip, also 20 uV
+NEAR_STEPS = 4
+WINDOW = 160e-6
 PRIOR = 0.002
 MODES = ("high", "low")
 # REFSEL level of each mode in the deck's control loop
@@ -108,8 +113,16 @@ foreach mode {modes}
     alter @vprior[pulse] = [ $&prior 0 {delay} 1n 1n 1 2 ]
     set low = -{span}
     set high = {span}
+    set count = {steps}
+    if $sign lt 0
+      let window_low = $centre - {window}
+      let window_high = $centre + {window}
+      set low = $&window_low
+      set high = $&window_high
+      set count = {near_steps}
+    end
     set step = 0
-    repeat {steps}
+    while $step lt $count
       let middle = ($low + $high) / 2
       let level = $reference + middle
       set middle = $&middle
@@ -142,6 +155,8 @@ foreach mode {modes}
       set step = $&step
       destroy all
     end
+    let centre = ($low + $high) / 2
+    set centre = $&centre
   end
 end
 .endc
@@ -159,7 +174,8 @@ TRIAL = re.compile(
 def deck(header, netlist, trim=16, modes=MODES):
     return DECK.format(
         header=header, netlist=netlist, period=f"{sr.PERIOD:.9e}", trim=sr.trim_sources(trim),
-        prior=PRIOR, delay=f"{sr.PERIOD + 2e-9:.9e}", span=SPAN, steps=STEPS,
+        prior=PRIOR, delay=f"{sr.PERIOD + 2e-9:.9e}", span=SPAN, steps=STEPS, near_steps=NEAR_STEPS,
+        window=WINDOW,
         modes=" ".join(MODE_NUMBERS[mode] for mode in modes),
     )
 
@@ -177,37 +193,40 @@ def parse_trials(log):
             "step": int(step), "offset": values[0], "prior_high": prior_high == "1",
             "high": judged_high == "1", "difference": values[1],
         })
-    for key, trials in found.items():
-        if [trial["step"] for trial in trials] != list(range(STEPS)):
-            raise sr.RunError(f"{key[0]} mode, prior {key[1]}: {len(trials)} trials, expected steps 0 to {STEPS - 1}")
+    for (mode, sign), trials in found.items():
+        steps = STEPS if sign == "+" else NEAR_STEPS
+        if [trial["step"] for trial in trials] != list(range(steps)):
+            raise sr.RunError(f"{mode} mode, prior {sign}: {len(trials)} trials, expected steps 0 to {steps - 1}")
     return found
 
 
-def check_search(trials):
-    """The candidates must follow the bisection that the decisions ask for."""
-    low, high = -SPAN, SPAN
+def check_search(trials, low=-SPAN, high=SPAN):
+    """The candidates must follow the bisection that the decisions ask for from the window
+    [low, high]; returns the last bracket."""
+    tolerance = (high - low) / 2 ** (len(trials) + 4)
     for trial in trials:
         middle = (low + high) / 2
-        if abs(trial["offset"] - middle) > SPAN / 2 ** (STEPS + 3):
+        if abs(trial["offset"] - middle) > tolerance:
             raise sr.RunError(f"step {trial['step']} tried {trial['offset']:.6e} V, bisection expects {middle:.6e} V")
         if trial["high"]:
             high = middle
         else:
             low = middle
+    return low, high
 
 
-def threshold(trials, sign):
+def threshold(trials, sign, low=-SPAN, high=SPAN):
     """Top minus ref at the flip: the midpoint between the closest high and low decisions."""
-    check_search(trials)
+    check_search(trials, low, high)
     highs = [trial for trial in trials if trial["high"]]
     lows = [trial for trial in trials if not trial["high"]]
     if not highs or not lows:
-        raise sr.RunError(f"threshold outside +-{SPAN * 1e3:.0f} mV")
+        raise sr.RunError(f"threshold outside {low * 1e3:+.3f} to {high * 1e3:+.3f} mV")
     above = min(highs, key=lambda trial: trial["difference"])
     below = max(lows, key=lambda trial: trial["difference"])
     if below["difference"] >= above["difference"]:
         raise sr.RunError("decisions are not monotonic in the input")
-    resolution = 4 * SPAN / 2 ** STEPS
+    resolution = 2 * (high - low) / 2 ** len(trials)
     if above["difference"] - below["difference"] > resolution:
         raise sr.RunError(f"bracket {above['difference'] - below['difference']:.3e} V is wider than {resolution:.1e} V")
 
@@ -221,7 +240,11 @@ def threshold(trials, sign):
 def summarize(log):
     """Thresholds by mode and prior sign, and each mode's mean."""
     found = parse_trials(log)
-    parts = {f"{mode}{sign}": threshold(found[mode, sign], sign) for mode in MODES for sign in SIGNS}
+    parts = {}
+    for mode in MODES:
+        parts[f"{mode}+"] = threshold(found[mode, "+"], "+")
+        centre = sum(check_search(found[mode, "+"])) / 2
+        parts[f"{mode}-"] = threshold(found[mode, "-"], "-", centre - WINDOW, centre + WINDOW)
     upper = (parts["high+"] + parts["high-"]) / 2
     lower = (parts["low+"] + parts["low-"]) / 2
     return upper, lower, parts

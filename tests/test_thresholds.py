@@ -15,13 +15,16 @@ HEADER = """* tt
 """
 
 
-def search_lines(mode, sign, flip, shift=-4e-7, prior_flip=None):
-    """Trial lines of an ideal comparator that flips at top - ref = flip, as the deck prints them."""
+def search_lines(mode, sign, flip, shift=-4e-7, prior_flip=None, centre=None):
+    """Trial lines of an ideal comparator that flips at top - ref = flip, as the deck prints
+    them, and the last bracket's middle. The second sign searches about centre."""
     prior_flip = flip if prior_flip is None else prior_flip
     prior = th.PRIOR if sign == "+" else -th.PRIOR
-    low, high = -th.SPAN, th.SPAN
+    low, high, steps = -th.SPAN, th.SPAN, th.STEPS
+    if sign == "-":
+        low, high, steps = centre - th.WINDOW, centre + th.WINDOW, th.NEAR_STEPS
     lines = []
-    for step in range(th.STEPS):
+    for step in range(steps):
         middle = (low + high) / 2
         difference = middle + shift
         prior_high = int(difference + prior > prior_flip)
@@ -31,13 +34,21 @@ def search_lines(mode, sign, flip, shift=-4e-7, prior_flip=None):
             high = middle
         else:
             low = middle
-    return lines
+    return lines, (low + high) / 2
+
+
+def mode_lines(mode, flips, prior_flips=None):
+    prior_flips = prior_flips or {}
+    first, centre = search_lines(mode, "+", flips[mode, "+"], prior_flip=prior_flips.get((mode, "+")))
+    second, _ = search_lines(mode, "-", flips[mode, "-"], prior_flip=prior_flips.get((mode, "-")), centre=centre)
+    return {"+": first, "-": second}
 
 
 def log_of(flips, order=(("high", "+"), ("high", "-"), ("low", "+"), ("low", "-"))):
     lines = ["Circuit: * comparator thresholds, clocked", "prior_comp = 1.2"]
+    searches = {mode: mode_lines(mode, flips) for mode in th.MODES}
     for mode, sign in order:
-        lines += search_lines(mode, sign, flips[mode, sign])
+        lines += searches[mode][sign]
     return "\n".join(lines) + "\n"
 
 
@@ -48,19 +59,19 @@ FLIPS = {("high", "+"): 150e-6, ("high", "-"): 130e-6, ("low", "+"): -400e-6, ("
 
 def test_known_thresholds_and_means():
     upper, lower, parts = th.summarize(log_of(FLIPS))
-    assert upper == pytest.approx(140e-6, abs=2e-6)
-    assert lower == pytest.approx(-410e-6, abs=2e-6)
-    assert parts["high+"] == pytest.approx(150e-6, abs=2e-6)
-    assert parts["high-"] == pytest.approx(130e-6, abs=2e-6)
-    assert parts["low+"] == pytest.approx(-400e-6, abs=2e-6)
-    assert parts["low-"] == pytest.approx(-420e-6, abs=2e-6)
+    assert upper == pytest.approx(140e-6, abs=RESOLUTION / 2)
+    assert lower == pytest.approx(-410e-6, abs=RESOLUTION / 2)
+    assert parts["high+"] == pytest.approx(150e-6, abs=RESOLUTION / 2)
+    assert parts["high-"] == pytest.approx(130e-6, abs=RESOLUTION / 2)
+    assert parts["low+"] == pytest.approx(-400e-6, abs=RESOLUTION / 2)
+    assert parts["low-"] == pytest.approx(-420e-6, abs=RESOLUTION / 2)
 
 
 def test_modes_and_signs_are_not_swapped():
-    flips = {("high", "+"): 2e-3, ("high", "-"): 1e-3, ("low", "+"): -3e-3, ("low", "-"): -4.5e-3}
+    flips = {("high", "+"): 2e-3, ("high", "-"): 1.9e-3, ("low", "+"): -3e-3, ("low", "-"): -3.12e-3}
     upper, lower, parts = th.summarize(log_of(flips))
-    assert upper == pytest.approx(1.5e-3, abs=RESOLUTION)
-    assert lower == pytest.approx(-3.75e-3, abs=RESOLUTION)
+    assert upper == pytest.approx(1.95e-3, abs=RESOLUTION / 2)
+    assert lower == pytest.approx(-3.06e-3, abs=RESOLUTION / 2)
     assert parts["high+"] > parts["high-"]
     assert parts["low+"] > parts["low-"]
 
@@ -74,8 +85,8 @@ def test_block_order_does_not_matter():
 
 def test_threshold_at_the_window_edges():
     flips = dict(FLIPS)
-    flips["high", "+"] = 0.99 * th.SPAN
-    flips["low", "-"] = -0.99 * th.SPAN
+    flips["high", "+"], flips["high", "-"] = 0.99 * th.SPAN, 0.99 * th.SPAN - 50e-6
+    flips["low", "+"], flips["low", "-"] = -0.99 * th.SPAN + 50e-6, -0.99 * th.SPAN
     _, _, parts = th.summarize(log_of(flips))
     assert parts["high+"] == pytest.approx(0.99 * th.SPAN, abs=RESOLUTION)
     assert parts["low-"] == pytest.approx(-0.99 * th.SPAN, abs=RESOLUTION)
@@ -86,6 +97,26 @@ def test_threshold_outside_the_window_fails():
     flips["low", "+"] = -1.2 * th.SPAN
     with pytest.raises(sr.RunError, match="outside"):
         th.summarize(log_of(flips))
+
+
+def test_second_sign_far_from_the_first_fails():
+    for shift in (1.5 * th.WINDOW, -1.5 * th.WINDOW):
+        flips = dict(FLIPS)
+        flips["high", "-"] = flips["high", "+"] + shift
+        with pytest.raises(sr.RunError, match="outside"):
+            th.summarize(log_of(flips))
+
+
+def test_second_sign_searched_from_the_wrong_centre_fails():
+    lines = log_of(FLIPS).splitlines()
+    moved = []
+    for line in lines:
+        fields = line.split()
+        if line.startswith("trial low - "):
+            fields[4] = f"{float(fields[4]) + th.WINDOW / 2:.10g}"
+        moved.append(" ".join(fields))
+    with pytest.raises(sr.RunError, match="bisection"):
+        th.summarize("\n".join(moved))
 
 
 def test_missing_trial_fails():
@@ -129,9 +160,9 @@ def test_decision_against_the_input_fails():
 
 def test_prior_decision_of_the_wrong_sign_fails():
     lines = ["Circuit"]
-    for mode, sign in (("high", "+"), ("high", "-"), ("low", "+"), ("low", "-")):
-        prior_flip = 5e-3 if (mode, sign) == ("high", "+") else None
-        lines += search_lines(mode, sign, FLIPS[mode, sign], prior_flip=prior_flip)
+    for mode in th.MODES:
+        searches = mode_lines(mode, FLIPS, {("high", "+"): 5e-3})
+        lines += searches["+"] + searches["-"]
     with pytest.raises(sr.RunError, match="prior"):
         th.summarize("\n".join(lines))
 
@@ -141,7 +172,8 @@ def test_deck_sets_trim_and_both_modes():
     assert "vtrim4 trim4 0 {vdd}" in text and "vtrim2 trim2 0 {vdd}" in text and "vtrim0 trim0 0 {vdd}" in text
     assert "vtrim3 trim3 0 0" in text and "vtrim1 trim1 0 0" in text
     assert ".include /tmp/cells.spice" in text and ".option seed=3" in text
-    assert f"repeat {th.STEPS}" in text and "alter vrefsel dc = 0" in text
+    assert f"set count = {th.STEPS}" in text and f"set count = {th.NEAR_STEPS}" in text
+    assert "while $step lt $count" in text and "alter vrefsel dc = 0" in text
     with pytest.raises(sr.RunError):
         th.deck(HEADER, "/tmp/cells.spice", trim=32)
 
