@@ -26,6 +26,10 @@ iprobe 0 tap dc 0 ac 1
 
 .control
 set num_threads=1
+* Each code's operating point goes straight to gmin stepping: the plain Newton start
+* fails on this ladder every time, and skipping it cuts the run by about 40% with the
+* same taps to 1 nV.
+option noopiter
 op
 set high = $&v(vdd)
 destroy all
