@@ -74,9 +74,9 @@ datasheet:
 	python3 scripts/datasheet_plots.py -o doc/img
 	python3 scripts/datasheet_tables.py -o doc/characteristics.rst
 
-# CPU and wall minutes of the sign-off runs, for the README and doc/signoff_time.rst
+# CPU and wall minutes of the sign-off runs, bench by bench, for the README
 timing:
-	python3 scripts/signoff_time.py build/signoff/selsar build/signoff/crossings build/signoff/cdac_array --readme README.md --detail doc/signoff_time.rst
+	python3 scripts/signoff_time.py build/signoff/selsar build/signoff/crossings build/signoff/cdac_array --readme README.md
 
 # controller: cocotb bench and reset test, and the routed layout from the stock flow
 .PHONY: logic-bench flow

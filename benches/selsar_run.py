@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Decks and ngspice runs for the command benches (dc8, midscale, power)."""
+import contextlib
 import fcntl
-import hashlib
 import os
 import re
 import resource
-import shutil
 import subprocess
-import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,21 +19,55 @@ ROOT = Path(__file__).resolve().parents[1]
 LSB = 0.5 / 1024
 VREF = 0.45
 PERIOD = 1 / 2.8e6
-# ngspice runs of one bench at once, however deep its tasks nest: the cores this process
-# may run on, so a bench started under taskset keeps to its cores
+# ngspice runs at once over every command bench of this checkout, however deep their tasks
+# nest: the cores this process may run on, so a bench started under taskset keeps to them
 CORES = len(os.sched_getaffinity(0)) or 1
-SIMULATIONS = threading.BoundedSemaphore(CORES)
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-# Runs shared between the corners and samples of one bench in one sign-off run: a folder
-# beside their run folders, set by bench_inputs. None runs every deck.
-SHARED_RUNS = None
-SHARED_COUNT = {"run": 0, "shared": 0}
-SHARED_LOCK = threading.Lock()
-SHARED_NOTE = "shared_run.txt"
+# ngspice lowers trtol to 1 for XSPICE devices, and xtrtol sets it. At 2 a conversion takes
+# 0.80 of its CPU; doc/solver.rst holds its decisions and codes against a reltol 1e-6
+# reference at tt, ss_cold and ff_hot. The power deck keeps trtol 1, as no table covers it.
+CONVERSION_SOLVER = ("set xtrtol=2",)
+CONVERSION_DECKS = ("conversions", "midscale")
 
 
 class RunError(Exception):
     pass
+
+
+class Slots:
+    """A pool of count slots shared by every process that names the same folder.
+
+    A run holds an exclusive lock on one of count files while its ngspice runs. The kernel
+    drops the lock when the holder closes the file or exits, however it ends, so a stopped
+    bench frees its slots.
+    """
+
+    WAIT = 0.2
+
+    def __init__(self, folder, count):
+        self.folder = Path(folder)
+        self.count = count
+
+    @contextlib.contextmanager
+    def held(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        while True:
+            for number in range(self.count):
+                handle = open(self.folder / f"slot{number}", "w")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                try:
+                    yield number
+                finally:
+                    handle.close()
+                return
+            time.sleep(self.WAIT)
+
+
+SIMULATIONS = Slots(ROOT / "build" / "ngspice_slots", CORES)
 
 
 def typical_header(header):
@@ -56,11 +89,12 @@ def typical_header(header):
     return text
 
 
-def write_spiceinit(folder):
+def write_spiceinit(folder, extra=()):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi {kit / name}" for name in OSDI]
     lines.append(f"setcs sourcepath = ( $sourcepath {ROOT} )")
+    lines += list(extra)
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
@@ -98,20 +132,15 @@ def run_main(main):
     try:
         return main()
     finally:
-        if SHARED_COUNT["shared"]:
-            print(f"shared runs: {SHARED_COUNT['shared']} ngspice runs took the log of a run with the same inputs "
-                  f"at another corner or sample of this bench; {SHARED_COUNT['run']} ran here", flush=True)
         print(f"cpu_seconds: {cpu_seconds():.1f}", flush=True)
 
 
 def bench_inputs():
     """A command bench's run folder, its corner's model header and its cells' netlist."""
-    global SHARED_RUNS
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     write_spiceinit(folder)
-    SHARED_RUNS = folder.parent / ".shared_runs"
     return folder, header, netlist
 
 
@@ -128,21 +157,17 @@ def run_deck(folder, name, text, minutes=30):
     """Run one deck in folder; return its log.
 
     Any ngspice error fails the bench, and so does an operating point that fell back
-    to a transient one, because that leaves the latches undecided. Under a bench, a deck
-    whose inputs match one already run for another corner or sample of the same bench
-    in this sign-off run takes that run's log and files (see shared_run).
+    to a transient one, because that leaves the latches undecided.
     """
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    if SHARED_RUNS is None:
-        return ngspice(folder, name, deck, minutes)
-    return shared_run(folder, name, deck, minutes)
+    return ngspice(folder, name, deck, minutes)
 
 
 def ngspice(folder, name, deck, minutes):
     try:
-        with SIMULATIONS:
+        with SIMULATIONS.held():
             result = subprocess.run(
                 ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60
             )
@@ -154,96 +179,6 @@ def ngspice(folder, name, deck, minutes):
     if result.returncode != 0 or bad:
         raise RunError(f"{name}: ngspice failed: {(bad or [f'exit {result.returncode}'])[0]}")
     return log
-
-
-# an absolute path in a deck or in a file it reads
-PATH_TOKEN = re.compile(r"/[^\s\"'(){}=,;]+")
-
-
-def file_digest(path, depth=0):
-    """A file's content as a deck reads it: the kit's files by path, since the kit does not
-    change within a run; a text file by its normal form; any other file by its bytes."""
-    path = str(path)
-    kit = os.environ.get("PDK_ROOT", "").rstrip("/")
-    if kit and path.startswith(kit + "/"):
-        return "kit " + path
-    data = Path(path).read_bytes()
-    try:
-        data = normal_text(data.decode("utf-8"), depth + 1).encode()
-    except UnicodeDecodeError:
-        pass
-    return hashlib.sha256(data).hexdigest()
-
-
-def normal_text(text, depth=0):
-    """A deck's lines without comments, each absolute file path replaced by its content's
-    digest, so that a run folder's own path or title does not tell two runs apart."""
-    if depth > 8:
-        raise RunError("files include each other more than 8 deep")
-
-    def content(match):
-        path = match.group(0)
-        return file_digest(path, depth) if os.path.isfile(path) else path
-
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped and not stripped.startswith("*"):
-            lines.append(PATH_TOKEN.sub(content, stripped))
-    return "\n".join(lines)
-
-
-def run_key(folder, deck):
-    """Digest of everything a run may read: its deck and every file already in its folder
-    but the logs, which no deck reads and which echo the deck's title."""
-    digest = hashlib.sha256(normal_text(deck.read_text()).encode())
-    for path in sorted(Path(folder).iterdir()):
-        if path.is_file() and path != deck and path.suffix != ".log" and path.name != SHARED_NOTE:
-            digest.update(f"\n{path.name} {file_digest(path)}".encode())
-    return digest.hexdigest()
-
-
-def shared_run(folder, name, deck, minutes):
-    """ngspice gives the same log for the same inputs, so among the corners and samples of
-    one bench a run whose inputs match a run already made takes that run's log and files
-    (the runs at typical of every corner, for one). A lock on the inputs' digest lets one
-    run go and the others wait for it. Only a run that passed is kept; a stored run that
-    lacks its log fails the bench."""
-    SHARED_RUNS.mkdir(parents=True, exist_ok=True)
-    key = run_key(folder, deck)
-    stored = SHARED_RUNS / key
-    with open(SHARED_RUNS / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.is_dir():
-            log_file = stored / "log.txt"
-            if not log_file.is_file():
-                raise RunError(f"{name}: the stored run {stored} has no log")
-            for path in stored.iterdir():
-                if path.name not in ("log.txt", "origin.txt") and path.is_file():
-                    shutil.copyfile(path, folder / path.name)
-            log = log_file.read_text()
-            (folder / f"{name}.log").write_text(log)
-            origin = (stored / "origin.txt").read_text().strip()
-            with open(folder / SHARED_NOTE, "a") as note:
-                note.write(f"{name}: the log and files of {origin}, whose inputs are the same\n")
-            with SHARED_LOCK:
-                SHARED_COUNT["shared"] += 1
-            return log
-        before = {path.name: path.stat().st_mtime_ns for path in Path(folder).iterdir() if path.is_file()}
-        log = ngspice(folder, name, deck, minutes)
-        with SHARED_LOCK:
-            SHARED_COUNT["run"] += 1
-        partial = SHARED_RUNS / f"{key}.partial"
-        shutil.rmtree(partial, ignore_errors=True)
-        partial.mkdir()
-        for path in Path(folder).iterdir():
-            written = path.name not in before or path.stat().st_mtime_ns != before[path.name]
-            if path.is_file() and written and path != deck and path.name != f"{name}.log":
-                shutil.copyfile(path, partial / path.name)
-        (partial / "origin.txt").write_text(f"{deck}\n")
-        (partial / "log.txt").write_text(log)
-        partial.rename(stored)
-        return log
 
 
 def measured(log, name):
@@ -301,6 +236,7 @@ def run_bench_deck(folder, deck, run_text, name=None, minutes=30):
 
 def conversions(folder, header, netlist, values, trim, deck="conversions", logic=None, minutes=60):
     """Run a whole-converter deck from the operating point; return its log and (vin, code, ideal) rows."""
+    write_spiceinit(folder, CONVERSION_SOLVER if deck in CONVERSION_DECKS else ())
     log = run_bench_deck(folder, deck, run_file(header, netlist, trim, values, logic), minutes=minutes)
     return log, codes(folder, len(values), header_vdd(header))
 

@@ -331,3 +331,78 @@ deck. R3-3 and R3-4 are open and are listed with the runs that will cover them.
      - Caught. A hand run of the ref_history deck with the typo read 44 LSB on bit 8's
        decision at tt, and the fault failed midscale_dnl in CI on ab4d3e6 and on 13045ad,
        where all four faults of selsar.toml were caught.
+
+Review of the reference repairs and the sign-off time
+-----------------------------------------------------
+
+The repairs of R3-1, R3-2 and R3-5 and the sign-off time changes were reviewed after they
+landed, by a reviewer who read the changed netlists, decks, model and scripts, ran the
+tap_kick deck with other inputs and histories and profiled one whole-converter
+conversion. R4-3 is fixed; the others are open and are listed with the runs that will
+cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+     - Status
+   * - R4-1
+     - tap_kick with its input at 0.449 V read 0.468, 0.419 and 0.502 LSB at tt,
+       ss_cold and ff_hot against the 0.25 LSB row: near the top of the lower half the
+       reference input trades about 8 fC a conversion with the tap.
+     - serious
+     - Open.
+     - tap_kick at 0.449 V, 0.33 V and 0.205 V at every locked corner and at the two ff,
+       85 C, wcs crossings (to be built)
+     - Open.
+   * - R4-2
+     - Bit 8's lower-half decision still follows the history through the tap: three
+       conversions at 0.449 V and then 0.3249 V give 256 where four at 0.3249 V give 255,
+       and ref_history judges against the tap at the same instant, so it cannot see it.
+     - serious
+     - Open.
+     - ref_history against the tap's idle level with a history just below VREF (to be
+       built)
+     - Open.
+   * - R4-3
+     - The command benches kept a store of runs keyed by their inputs and handed a run
+       made for one corner or sample to another, which the plan forbids; CI's 80 minutes
+       rested on it.
+     - serious
+     - The store is gone and every run is made at its own corner and sample. The CPU
+       was found in the runs themselves (doc/failures.rst, "Sign-off time without shared
+       runs").
+     - CI on a fresh clone, which prints its CPU minutes
+     - Fixed. See the README's sign-off time section for the run.
+   * - R4-4
+     - tap_kick starts with REFSEL rising on the first edge, which steps the tap by
+       0.08 to 0.18 LSB before any conversion.
+     - minor
+     - Open.
+     - tap_kick (to be changed)
+     - Open.
+   * - R4-5
+     - The model's dies take one conversion's tap shift from rest, not the steady
+       back-to-back shift.
+     - minor
+     - Open.
+     - model bench at every corner (to be changed)
+     - Open.
+   * - R4-6
+     - ref_history drives the clock pin with 0.1 ns edges straight from a source.
+     - minor
+     - Open. A hand run at ss_cold with 1 ns edges through 100 ohm read 0.04477 LSB
+       against 0.04475 LSB and took about the same CPU.
+     - ref_history at every corner and crossing
+     - Open.
+   * - R4-7
+     - The refsel_delay_typo patch keeps the comment "51 kohm" on the 1000 um line.
+     - nit
+     - Open.
+     - the fault
+     - Open.

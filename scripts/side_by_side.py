@@ -75,8 +75,7 @@ def runs_of(side, bench, wanted):
     folder = Path(side) / "spec" / bench
     if not folder.is_dir():
         return None
-    # .shared_runs keeps copies of runs shared between corners, not a run of its own
-    runs = {path.name for path in folder.iterdir() if path.is_dir() and path.name != ".shared_runs"}
+    runs = {path.name for path in folder.iterdir() if path.is_dir()}
     return runs & set(wanted) if wanted else runs
 
 

@@ -129,10 +129,8 @@ def test_bench_inputs_read_the_run_and_fail_without_it(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
     monkeypatch.setenv("PDK_ROOT", "/nokit")
-    monkeypatch.setattr(sr, "SHARED_RUNS", None)
     folder, header, netlist = sr.bench_inputs()
     assert folder == tmp_path and header == HEADER and netlist == "/run/cells.spice"
-    assert sr.SHARED_RUNS == tmp_path.parent / ".shared_runs"
     assert "osdi /nokit/" in (tmp_path / ".spiceinit").read_text()
     monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(KeyError):
@@ -182,6 +180,7 @@ def test_nested_tasks_run_no_more_simulations_than_cores(tmp_path, monkeypatch):
 
     monkeypatch.setattr(sr.subprocess, "run", fake_ngspice)
     cores = sr.CORES
+    monkeypatch.setattr(sr, "SIMULATIONS", sr.Slots(tmp_path / "slots", cores))
     deck = lambda index: (lambda: sr.run_deck(sr.run_folder(tmp_path, f"run{index}"), "deck", "* deck\n"))
     groups = [lambda first=first: sr.parallel(*[deck(first + index) for index in range(cores)])
               for first in range(0, 3 * cores, cores)]
@@ -206,89 +205,33 @@ def test_cpu_line_printed_when_a_bench_crashes(capsys):
     assert capsys.readouterr().out.startswith("cpu_seconds: ")
 
 
-@pytest.fixture
-def shared(tmp_path, monkeypatch):
-    """A store for shared runs and a fake ngspice that counts its runs and writes a file."""
-    monkeypatch.setattr(sr, "SHARED_RUNS", tmp_path / ".shared_runs")
-    monkeypatch.setattr(sr, "SHARED_COUNT", {"run": 0, "shared": 0})
-    calls = []
+def test_slots_held_by_another_process_wait(tmp_path):
+    import subprocess
+    import time
 
-    def fake_ngspice(command, cwd, **options):
-        import subprocess
-        text = (Path(cwd) / command[-1]).read_text()
-        calls.append(cwd)
-        (Path(cwd) / "wave.dat").write_text(f"wave of {len(calls)}\n")
-        status = 1 if "fail" in text else 0
-        return subprocess.CompletedProcess(command, status, f"value = {len(calls)}\n", "")
-
-    monkeypatch.setattr(sr.subprocess, "run", fake_ngspice)
-    return calls
-
-
-def deck_with(title, include, extra=""):
-    return f"* {title}\n.include {include}\nr1 a 0 1k\n{extra}.end\n"
-
-
-def test_normal_text_drops_comments_and_reads_paths_by_content(tmp_path):
-    first, second, other = tmp_path / "a.spice", tmp_path / "b.spice", tmp_path / "c.spice"
-    first.write_text("* cells at tt\nr1 a 0 1k\n")
-    second.write_text("* cells at ss_cold\nr1 a 0 1k\n")
-    other.write_text("r1 a 0 2k\n")
-    same = sr.normal_text(deck_with("tt", first)) == sr.normal_text(deck_with("ss_cold", second))
-    assert same
-    assert sr.normal_text(deck_with("tt", first)) != sr.normal_text(deck_with("tt", other))
-    # a missing file is kept by its path, and expressions with a slash are left alone
-    assert "/nofile.spice" in sr.normal_text(".include /nofile.spice\n.param x={tcyc/2}\n")
-    assert "{tcyc/2}" in sr.normal_text(".param x={tcyc/2}\n")
+    slots = sr.Slots(tmp_path / "slots", 2)
+    holder = subprocess.Popen([sys.executable, "-c", f"""
+import fcntl, os, sys, time
+os.makedirs({str(slots.folder)!r}, exist_ok=True)
+handles = [open(os.path.join({str(slots.folder)!r}, f"slot{{n}}"), "w") for n in range(2)]
+for handle in handles:
+    fcntl.flock(handle, fcntl.LOCK_EX)
+print("held", flush=True)
+time.sleep(0.6)
+"""], stdout=subprocess.PIPE, text=True)
+    assert holder.stdout.readline().strip() == "held"
+    started = time.monotonic()
+    with slots.held() as number:
+        waited = time.monotonic() - started
+    holder.wait()
+    assert number in (0, 1) and waited > 0.3
 
 
-def test_shared_run_takes_a_run_with_the_same_inputs(tmp_path, shared):
-    cells_a, cells_b = tmp_path / "tt_cells.spice", tmp_path / "ss_cells.spice"
-    cells_a.write_text("r9 b 0 1\n")
-    cells_b.write_text("r9 b 0 1\n")
-    first = sr.run_deck(sr.run_folder(tmp_path, "tt"), "typical", deck_with("tt", cells_a))
-    second = sr.run_deck(sr.run_folder(tmp_path, "ss"), "typical", deck_with("ss_cold", cells_b))
-    assert first == second == "value = 1\n" and len(shared) == 1
-    assert (tmp_path / "ss" / "wave.dat").read_text() == "wave of 1\n"
-    assert (tmp_path / "ss" / "typical.log").read_text() == "value = 1\n"
-    assert "tt/typical.sp" in (tmp_path / "ss" / sr.SHARED_NOTE).read_text()
-    # a changed element, a changed included file or a changed file in the folder runs again
-    sr.run_deck(sr.run_folder(tmp_path, "r2"), "typical", deck_with("tt", cells_a, "r2 a 0 5\n"))
-    cells_b.write_text("r9 b 0 2\n")
-    sr.run_deck(sr.run_folder(tmp_path, "cells"), "typical", deck_with("tt", cells_b))
-    folder = sr.run_folder(tmp_path, "input")
-    (folder / "run.spice").write_text(".param trim=17\n")
-    sr.run_deck(folder, "typical", deck_with("tt", cells_a))
-    assert len(shared) == 4 and sr.SHARED_COUNT == {"run": 4, "shared": 1}
+def test_slots_are_freed_by_a_failed_run(tmp_path):
+    slots = sr.Slots(tmp_path / "slots", 1)
+    with pytest.raises(RuntimeError):
+        with slots.held():
+            raise RuntimeError("ngspice crashed")
+    with slots.held() as number:
+        assert number == 0
 
-
-def test_shared_run_keeps_no_failed_run(tmp_path, shared):
-    for name in ("one", "two"):
-        with pytest.raises(sr.RunError, match="exit 1"):
-            sr.run_deck(sr.run_folder(tmp_path, name), "deck", deck_with("tt", "/none", "* fail\nfail\n"))
-    assert len(shared) == 2
-    assert not [path for path in sr.SHARED_RUNS.iterdir() if path.is_dir()]
-
-
-def test_stored_run_without_its_log_fails(tmp_path, shared):
-    sr.run_deck(sr.run_folder(tmp_path, "tt"), "deck", deck_with("tt", "/none"))
-    (stored,) = [path for path in sr.SHARED_RUNS.iterdir() if path.is_dir()]
-    (stored / "log.txt").unlink()
-    with pytest.raises(sr.RunError, match="has no log"):
-        sr.run_deck(sr.run_folder(tmp_path, "ss"), "deck", deck_with("ss_cold", "/none"))
-
-
-def test_same_inputs_at_once_run_once(tmp_path, shared):
-    runs = [lambda index=index: sr.run_deck(sr.run_folder(tmp_path, f"c{index}"), "deck",
-                                            deck_with(f"corner {index}", "/none"))
-            for index in range(6)]
-    assert sr.parallel(*runs) == ["value = 1\n"] * 6
-    assert len(shared) == 1 and sr.SHARED_COUNT == {"run": 1, "shared": 5}
-
-
-def test_cpu_line_says_how_many_runs_were_shared(capsys, monkeypatch):
-    monkeypatch.setattr(sr, "SHARED_COUNT", {"run": 3, "shared": 2})
-    sr.run_main(lambda: 0)
-    lines = capsys.readouterr().out.splitlines()
-    assert lines[-2].startswith("shared runs: 2 ngspice runs") and "3 ran here" in lines[-2]
-    assert lines[-1].startswith("cpu_seconds: ")

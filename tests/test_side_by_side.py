@@ -191,10 +191,3 @@ def test_unknown_bench_and_folder(tmp_path, capsys):
     assert status == 2 and "unknown bench idle" in error
     status, _, error = run(capsys, (folders[0], tmp_path / "nowhere"))
     assert status == 2 and "is not a folder" in error
-
-
-def test_shared_runs_folder_is_not_a_run(tmp_path, capsys):
-    before, after = figure("100", "100")
-    after[("power", ".shared_runs", "log.txt")] = "power_uw = 50\n"
-    status, lines, _ = run(capsys, sides(tmp_path, before, after), benches="power")
-    assert status == 0 and not any(".shared_runs" in line for line in lines)
