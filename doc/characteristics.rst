@@ -1,7 +1,7 @@
 .. Written by scripts/datasheet_tables.py from the runs below. Do not edit it by hand:
    run `make datasheet` to renew it.
 
-Runs: ``signoff run`` of signoff/selsar.toml, signoff/crossings.toml and signoff/cdac_array.toml in CI on a fresh clone of 13045ad, 2026-12-21.
+Runs: ``signoff run`` of signoff/selsar.toml, signoff/crossings.toml and signoff/cdac_array.toml in CI on a fresh clone of 53999d8, 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -87,13 +87,13 @@ Runs: ``signoff run`` of signoff/selsar.toml, signoff/crossings.toml and signoff
    * - Ideal trim code of the untrimmed die, 8 mismatch samples at tt
      - 14.5
      - 
-     - 16.9
+     - 16.8
      - code
      - midscale, schematic with extracted array, tt
    * - Midscale error of a die trimmed at tt, 8 mismatch samples a corner
      - 
-     - 0.257
-     - 0.459
+     - 0.246
+     - 0.467
      - LSB
      - midscale, schematic with extracted array, locked corners
    * - Bottom-plate settling to 0.25 LSB

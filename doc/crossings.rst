@@ -9,8 +9,8 @@ with fast. The block benches are therefore run again at the crossings below, whi
 mix the MOS corner, supply, temperature and passive corners the other way round. Each
 row holds the specification's limit under a name of its own.
 
-Run: ``signoff run signoff/crossings.toml``, 2026-12-21 20:24 UTC, schematic with cdac_array extracted from its layout. Verdict: OPEN.
-Figures that miss their limit or are missing: 11.
+Run: ``signoff run signoff/crossings.toml``, 2026-12-22 01:46 UTC, schematic with cdac_array extracted from its layout. Verdict: PASS.
+Figures that miss their limit or are missing: 0.
 
 Corners
 -------
@@ -111,37 +111,37 @@ The last column is signoff's verdict on the row.
      - not run
      - not run
      - not run
-     - 0.1798
+     - 0.18
      - 0.1579
      - not run
      - not run
      - pass
    * - x_ref_history
      - at most 0.1 LSB
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - error
+     - 0.00508
+     - 0.00162
+     - 0.005652
+     - 0.002376
+     - 0.004461
+     - 0.003169
+     - 0.004358
+     - 0.003971
+     - 0.01935
+     - 0.002155
+     - 0.0005367
+     - pass
    * - x_dac_settling
      - at most 178.5 ns
-     - 89.88
+     - 89.89
      - 34.11
      - 41.47
-     - 72.17
-     - 78.29
-     - 46.83
-     - 57.45
-     - 42.75
+     - 72.18
+     - 78.28
+     - 46.84
+     - 57.44
+     - 42.74
      - 44.25
-     - 82.84
+     - 82.85
      - 32.9
      - pass
    * - x_comparator_noise (temp=85)

@@ -193,13 +193,13 @@ OpenSTA's report_power of the routed controller with its parasitics and the typi
 Liberty, fed with the same conversions as a VCD: OpenSTA gives 7.44 uW, 2.6 times the
 gate run, most of it in the flip-flops' internal power (``make power-sta``, hand run of
 2026-12-20). The reason for that gap has not been found, so the power row's margin
-(26.8 uW against 40 uW in CI on 13045ad) should not be taken as finer than about 5 uW.
+(26.8 uW against 40 uW in CI on 53999d8) should not be taken as finer than about 5 uW.
 
 Curves
 ------
 
 The curves are drawn by ``scripts/datasheet_plots.py`` from the same runs as the table
-above (CI on 13045ad), and the array picture from its GDS.
+above (CI on 53999d8), and the array picture from its GDS.
 
 .. figure:: img/transfer.png
 

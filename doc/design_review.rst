@@ -267,16 +267,14 @@ deck. R3-3 and R3-4 are open and are listed with the runs that will cover them.
        error of the deck, with its sign, into bit 8's lower-half decision of every die.
      - ref_history row (the deck run inside the model bench at each locked corner),
        x_ref_history at every crossing, tap_kick and x_tap_kick
-     - Met at the locked corners and at ten crossings; no value at fs_hot (pending). Bit
-       8's error reads 0.003, 0.045 and 0.001 LSB at tt, ss_cold and ff_hot (model bench)
-       and 0.0006 to 0.019 LSB at the other ten crossings (CI on 13045ad, schematic with
-       the extracted array). With the deck's node shunt taken out, fs_hot read 0.0044 LSB
-       and the others the same range (CI on ddc7014 and signoff sim at each crossing).
-       Without the shunt the deck stopped under the array_bit8_short_pair fault at
-       tt and the fault went uncaught, so the deck keeps it, and with it the fs_hot run
-       stops with 'timestep too small' (doc/failures.rst, "Crossing runs stopped after
-       refsel's change"). The deck now runs one conversion after the 6 us idle in place
-       of two. tap_kick reads 0.102, 0.074 and 0.139 LSB at the
+     - Met at the locked corners and at every crossing. Bit 8's error reads 0.003, 0.045
+       and 0.001 LSB at tt, ss_cold and ff_hot (model bench) and 0.0005 to 0.019 LSB at
+       the 11 crossings, fs_hot included at 0.0044 LSB (CI on 53999d8, schematic with the
+       extracted array). The fs_hot run had stopped with 'timestep too small' with the
+       deck's node shunt (doc/failures.rst, "Crossing runs stopped after refsel's
+       change"); with the D and DONE drivers out of the deck's core it goes through with
+       the shunt kept. The deck now runs one conversion after the 6 us idle in place of
+       two. tap_kick reads 0.102, 0.074 and 0.139 LSB at the
        locked corners and 0.180 and 0.158 LSB at the two ff, 85 C, wcs crossings (hand
        runs), below the old design's 0.130, 0.095, 0.184, 0.205 and 0.187.
        Whole conversions at ss_cold of 0.325073 V now give 256 both as the first after
@@ -329,8 +327,10 @@ deck. R3-3 and R3-4 are open and are listed with the runs that will cover them.
        long, so the precharge window runs past bit 8's decision.
      - the fault in selsar.toml, which reruns midscale_dnl (model bench) at every corner
      - Caught. A hand run of the ref_history deck with the typo read 44 LSB on bit 8's
-       decision at tt, and the fault failed midscale_dnl in CI on ab4d3e6 and on 13045ad,
-       where all four faults of selsar.toml were caught.
+       decision at tt, and the fault failed midscale_dnl in CI on ab4d3e6, 13045ad and
+       53999d8. The layout fault array_bit8_short_pair now sits in cdac_array.toml and
+       fails the array's weight row, and every fault of both configurations was caught in
+       CI on 53999d8.
 
 Review of the reference repairs and the sign-off time
 -----------------------------------------------------
@@ -378,7 +378,9 @@ cover them.
        was found in the runs themselves (doc/failures.rst, "Sign-off time without shared
        runs").
      - CI on a fresh clone, which prints its CPU minutes
-     - Fixed. See the README's sign-off time section for the run.
+     - Fixed. CI on a fresh clone of 53999d8 took 42 minutes on 8 cores and 302.8
+       CPU-minutes with no run shared, against 80 minutes with the store; the aim of 240
+       CPU-minutes is missed (README, Sign-off time).
    * - R4-4
      - tap_kick starts with REFSEL rising on the first edge, which steps the tap by
        0.08 to 0.18 LSB before any conversion.

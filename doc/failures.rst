@@ -448,3 +448,56 @@ Sign-off time with the history deck
   check and 19 of its faults check, against 85 and 28 on ab4d3e6. midscale used 111 CPU
   minutes against 211, the model bench 48 against 77, and the two faults that rerun it 99
   against 148.
+
+Sign-off time without shared runs
+  The run sharing of the entry above broke the rule that every run is made where it is
+  judged (review finding R4-3), so it was taken out, and with it the 80 minutes: midscale
+  alone needed about 211 CPU minutes again, the model bench 77 and its two faults 148.
+  The CPU was then cut in the runs themselves, with no row, corner, crossing, sample or
+  fault dropped:
+
+  - The D and DONE pin drivers (11 sg13g2_buf_2) and the benches' 11 load cells are 88
+    of the whole converter's 353 transistors. They now sit beside the core in the macro
+    (``selsar_pins``), and every deck that judges codes or analog nodes reads the
+    controller's outputs without them (dc8, midscale, sim, idle, tap_kick, and the cores
+    of ref_history and dac_settle). convert and power keep the whole macro with a load on
+    every pin. ref_history at ss_cold read 0.044751 LSB against 0.0447548 LSB with the
+    drivers (hand runs of the deck), and tap_kick, sim, idle, convert, dac_settle and
+    power at tt printed the figures of CI on 13045ad to the digits that the README keeps
+    (0.102 LSB, 1, 2 and 2 LSB, 34.6 ns, 26.78 uW; ``signoff sim`` runs, 2026-12-21).
+  - Each mode's threshold search bisects the first prior sign over +-10 mV in 10 steps
+    and the second over +-160 uV about the first in 4, 14 trials in place of 26, both to
+    20 uV. The review found the two signs within 80 uV of each other. The nominal die at
+    tt read a midscale error of -0.080 LSB against -0.069 LSB, with the upper threshold
+    6 uV lower, inside the new resolution (hand runs of the old and the new midscale
+    bench side by side).
+  - array_bit8_short_pair moved to cdac_array.toml and is aimed at the array's weight
+    row, which catches it in seconds; before, it reran the model bench at three corners.
+    refsel_delay_typo still fails midscale_dnl, a model row.
+  - The conversion and midscale decks run at xtrtol 2 (doc/solver.rst): 113 s in place
+    of 140 s for three conversions, with every code and decision as a reltol 1e-6
+    reference gives them. The midscale deck ends half a cycle after DONE, 15.5 cycles in
+    place of 17.
+  - The ladder's operating points start at gmin stepping (doc/solver.rst): 3.9 s in
+    place of 6.4 s for each of the model bench's 17 to 34 tap runs a corner.
+  - Every ngspice run of the command benches takes one of a pool of slots, one a core,
+    shared by all of them (``benches/selsar_run.py``), and crossings.toml runs three decks
+    at a time on 8 cores. One threshold deck took 22.0 s of CPU alone, 24.2 s each with 8
+    at once, 27.9 s with 16 and 29.6 s with 24 (hand runs on an idle machine), so a full
+    machine costs about 10% and every simulation beyond the cores costs more.
+
+  CI on a fresh clone of 063a8fa took 42 minutes on 8 cores and 310.7 CPU-minutes as the
+  kernel counted them, against 80 minutes with the shared runs, and failed only because
+  crossings.toml's pending row for x_ref_history at fs_hot had nothing left under it: the
+  deck, whose core no longer carries the pin drivers, went through and read 0.0044 LSB.
+  With the row removed, CI on a fresh clone of 53999d8 took 42 minutes and 302.8
+  CPU-minutes, with every configuration at SIGNOFF PASS: selsar.toml's spec check took
+  32.2 minutes and its faults check 9.7, and crossings.toml, beside it, 36.6. The
+  45-minute target is met. The aim of 240 CPU-minutes, which a CI machine of 2 cores would need to
+  finish within its 120 minutes, is not: the largest items are the ref_history deck (11
+  crossing runs and 6 runs inside the model bench and its fault, about 4 minutes of one
+  core each), midscale (62 CPU-minutes), the model bench and the fault that reruns it (35
+  and 34) and convert (about 30). Not tried yet: xtrtol 2 in the convert, idle, tap_kick
+  and power decks, for which no reference run was made, and a stopped clock in
+  ref_history's idle, which is the only idle with the clock running at every locked
+  corner.

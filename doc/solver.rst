@@ -29,7 +29,7 @@ operating point only. The runs used the schematic with the extracted array at tr
 16, with the D and DONE pin drivers left out as in the benches (``python3
 scripts/solver_table.py --corner tt=... --corner ss_cold=... --corner ff_hot=... -o
 doc/solver_table.rst`` on the header and cells of ``signoff sim`` runs of the sim bench,
-2026-12-21). No decision took the other sign and every code matched the reference under
+2026-12-22). No decision took the other sign and every code matched the reference under
 both settings. At xtrtol 2 the comparator's input sat within 0.008 LSB of the reference at
 every decision, as it did at trtol 1, while the preamp output's largest error grew from
 0.13 to 0.21 mV at ss_cold, about 0.06 LSB referred to the input at its gain of about 7.

@@ -36,14 +36,13 @@ conversion's CPU.
 ## Results
 
 These figures come from `signoff run` on every configuration in CI on a fresh clone of
-commit 13045ad (2026-12-21), with refsel's short precharge window, its reservoir above the
-tap and the model's dies drawing their own trim ladders (doc/failures.rst, "Bit 8's
-lower-half decision followed the conversion history"). selsar.toml and cdac_array.toml
-ended SIGNOFF PASS, with every fault caught. crossings.toml ended SIGNOFF OPEN: its
-ref_history run at fs_hot stopped with 'timestep too small' and gave no value, and that
-row is on the pending list with its cause, which review finding R3-3 tracks. dac_settle
-at fs_cold, which had stopped the same way in CI on ab4d3e6, now runs without the deck's
-node shunt (doc/failures.rst, "Crossing runs stopped after refsel's change").
+commit 53999d8 (2026-12-22), with no run shared between corners or samples and the
+sign-off's cuts of CPU (the Sign-off time section below). Every configuration ended
+SIGNOFF PASS, with every fault caught, and each figure below is the same as in CI on
+13045ad to the digits shown except the midscale samples' ideal trim codes (14.46 to
+16.83 against 14.49 to 16.88) and trimmed errors (0.25, 0.47 and 0.32 LSB against 0.26,
+0.46 and 0.32), whose threshold searches now resolve 20 uV in place of 2.4 uV. The ref_history run at fs_hot, which had stopped with 'timestep too
+small', now goes through with the D and DONE drivers out of the deck's core.
 Every block is simulated from its schematic, with estimated wire loads
 between blocks, except the capacitor array, which is drawn and simulated from its
 extracted layout (capacitance only) in every bench. Rows marked model come from the
@@ -65,15 +64,15 @@ corners and the crossings.
 | Ladder current (ladder_current) | 1 uA | 0.819 | 0.752 | 0.900 | met |
 | Largest and smallest trim step (trim_step, trim_monotonic) | 0.55 and at least 0.45 LSB | 0.525, 0.523 | 0.524, 0.522 | 0.528, 0.525 | met |
 | Trim span (trim_span) | at least 15.5 LSB | 16.25 | 16.22 | 16.31 | met |
-| Ideal trim code of the untrimmed die, 8 mismatch samples (trim_window) | 2 to 29 | 14.49 to 16.88 | | | met |
-| Midscale error of each die trimmed at tt, 8 mismatch samples (trimmed_midscale, own) | 0.8 LSB | 0.26 | 0.46 | 0.32 | met |
+| Ideal trim code of the untrimmed die, 8 mismatch samples (trim_window) | 2 to 29 | 14.46 to 16.83 | | | met |
+| Midscale error of each die trimmed at tt, 8 mismatch samples (trimmed_midscale, own) | 0.8 LSB | 0.25 | 0.47 | 0.32 | met |
 | Trim steps over 8 mismatch samples (trim_step_mismatch, trim_monotonic_mismatch, own) | 0.55 and at least 0.45 LSB | 0.537, 0.517 | | | met |
 | Three conversions from the operating point, nominal trim (sim_function, own) | 4 LSB | 1 | 2 | 1 | met |
 | Largest terminal-pair voltage in the bootstrap (soa, own) | 1.6 V | 1.436 | 1.420 | 1.440 | met |
 | Code error of the two conversions after a 10 ms idle with the clock stopped (idle_wake, own) | 4 LSB | 2 | 2 | 1 | met |
 | Sampling switch control through that idle, entered from the tracking cycles (idle_switch_open, own) | 0.1 V | 0.000 | 0.000 | 0.000 | met |
 | Tap shift over four lower-half conversions (tap_kick, own) | 0.25 LSB | 0.102 | 0.074 | 0.139 | met; 0.180 and 0.158 at the two ff, 85 C, wcs crossings |
-| Bit 8's lower-half decision against its settled value, after an idle, eight back to back and after a 6 us idle (ref_history, own) | 0.1 LSB | 0.003 | 0.045 | 0.001 | met; 0.0006 to 0.019 at ten crossings, no value at fs_hot (pending) |
+| Bit 8's lower-half decision against its settled value, after an idle, eight back to back and after a 6 us idle (ref_history, own) | 0.1 LSB | 0.003 | 0.045 | 0.001 | met; 0.0005 to 0.019 at the 11 crossings |
 | HD2 of held values, 95 kHz sine (sampling_hd2_stretch, own stretch) | 89 uV | 4.3 | 11.0 | 4.6 | met |
 | Largest bit-weight error of the extracted array (array_weights, cdac_array.toml) | 0.05 LSB | 0.007 | 0.006 | 0.008 | met, extracted; drc, lvs and pex pass |
 | Power at typical, with the logic and VREF current (power) | 40 uW | 26.78 | | | met |
@@ -94,7 +93,7 @@ given. That leaves up to 0.26 LSB at tt, and the drift to the corner adds to it,
 why the 0.5 LSB stretch row is missed at ss_cold and ff_hot.
 
 Each die is trimmed at tt and keeps its code at the corners, where its midscale error
-reads at most 0.46 LSB at ss_cold and 0.32 LSB at ff_hot (8 samples a corner). Part of the
+reads at most 0.47 LSB at ss_cold and 0.32 LSB at ff_hot (8 samples a corner). Part of the
 top plate's capacitance does not follow the MIM's cap corner and moves midscale by a few
 tenths of an LSB there. The array's own share of it fell from 178 fF to 65 fF once each
 unit's bottom plate carried a Metal4 skirt under its gaps in place of grounded shields
@@ -116,9 +115,10 @@ every corner.
 The block benches also run at 11 crossings of the specification's ranges
 (`signoff/crossings.toml`: ss hot, ff cold, ff hot at 1.08 V, sf and fs, and the
 passives against the transistors). Every row there is met. The tap shift at res and cap
-wcs and 85 C, which read 0.279 LSB, reads 0.205 LSB at 1.32 V and 0.187 LSB at 1.08 V since
-the comparator cancels its input pair's overlap on the reference input with a MOS overlap
-in place of a MIM (doc/failures.rst). The whole table is in `doc/crossings.rst`.
+wcs and 85 C read 0.279 LSB before the comparator cancelled its input pair's overlap on the
+reference input with a MOS overlap in place of a MIM, and now reads 0.180 LSB at 1.32 V
+and 0.158 LSB at 1.08 V with refsel's shorter precharge window (doc/failures.rst). The
+whole table is in `doc/crossings.rst`.
 
 ![The capacitor array: 511 binary units and 398 Cfix units of 3.65 um MIM in common centroid, a dummy ring, bottom-plate tracks and buses at the lower edge](layout/cdac_array.png)
 
@@ -201,15 +201,15 @@ minutes on one core in a hand run at tt beside other jobs (2026-12-20). `make BE
 the crossings and rewrites `doc/crossings.rst`, and `make signoff` runs the whole sign-off
 of `signoff/selsar.toml`. CI (`.ci/run`) installs what it uses, runs `make test`, then
 `signoff run` on every configuration in `signoff/` at once, prints the pending list, the
-CPU and wall minutes of every run, and its own minutes with the core count. The next
-section gives its time.
+CPU and wall minutes of each bench, and its own minutes, the core count and the CPU-minutes
+of everything it ran. The next section gives its time.
 
 `make logic-bench` runs the controller's cocotb testbench and its reset test, `make flow`
 places and routes the controller into `build/flow/`, and `make power-sta` compares
 OpenSTA's power of the controller with the power bench's gate run. `make datasheet`
 redraws `doc/img/` and rewrites `doc/characteristics.rst` from the runs that `signoff run`
 of each configuration in `signoff/` leaves in `build/signoff/`, and `make timing` rewrites the
-Sign-off time table below and `doc/signoff_time.rst` from the same runs.
+Sign-off time table below from the same runs.
 
 The midscale bench prints a bracket check of its computed error when asked:
 `SELSAR_MIDSCALE_CHECK=1 signoff sim signoff/selsar.toml midscale --corner tt --samples 0`
@@ -218,129 +218,94 @@ unless they give the codes either side.
 
 ## Sign-off time
 
-CI starts `signoff run` on the three configurations at once, each with `-j` set to the
-core count, so the short block decks of crossings.toml fill the cores that the long
-whole-converter runs of selsar.toml leave idle. signoff starts a configuration's runs in
-the order of its rows, so the project's own rows put the long single-threaded runs first
-in selsar.toml, and crossings.toml starts with tap_kick and dac_settle. The command
-benches run their independent ngspice runs side by side in threads, each in a run folder
-of its own with one ngspice thread. dc8 finds the trim at tt beside the corner's block
-runs, then converts its eight inputs beside the corner's threshold search. midscale runs
-its conversion, its tap step and its threshold search (each mode in a deck of its own)
-side by side, and the model bench runs every block run at the corner and at tt at once.
-No bench runs more simulations at once than there are cores, but the three
-configurations together often ran 20 to 40. That costs little: in hand runs eight copies
-of one deck at once each took 43% more CPU than one alone, and 24 at once no more than
-eight, so the sign-off time follows the CPU of the runs. The command benches share runs:
-a deck whose inputs (its text without comments, and the content of every file it reads)
-match a run already made for another corner or sample of the same bench in the same
-sign-off run takes that run's log and files, and the run folder says so in
-`shared_run.txt`. Each command bench prints its CPU time as its last line
-(`cpu_seconds:`), after a line that counts the runs it shared.
+CI on a fresh clone of 53999d8 (2026-12-22) took 42 minutes on 8 cores, and the kernel
+counted 302.8 CPU-minutes for everything that `.ci/run` ran. Every configuration ended
+SIGNOFF PASS. The target of 45 minutes is met. The aims of 30 minutes and of 240
+CPU-minutes, which a CI machine of 2 cores would need to finish within 120 minutes, are
+not (doc/failures.rst, "Sign-off time without shared runs"). selsar.toml's spec check took
+32.2 minutes and its faults check 9.7, and crossings.toml ran beside them for 36.6 minutes.
 
-The table is written by `scripts/signoff_time.py` (`make timing`) from the CI run on a
-fresh clone of 13045ad on 8 cores (2026-12-21). `doc/signoff_time.rst`, from the same
-run, lists every run with its start.
+Every run is made at its own corner and sample, and no bench keeps results for another.
+CI starts `signoff run` on the three configurations at once, selsar.toml and
+cdac_array.toml with `-j` at the core count and crossings.toml with three decks at a time
+on 8 cores. The command benches run their independent ngspice runs side by side in
+threads, and every such run takes one of a pool of slots, one a core, shared by all the
+command benches of the checkout, so about as many simulations run as there are cores. A
+simulation beyond that costs CPU: one threshold deck took 22.0 s alone, 24.2 s each with
+8 at once, 27.9 s with 16 and 29.6 s with 24 (hand runs). Each command bench prints its
+CPU as its last line (`cpu_seconds:`), and `.ci/run` prints its minutes, the core count
+and the CPU-minutes from bash's `times`.
+
+The table below is written by `scripts/signoff_time.py` (`make timing`) from that run. A
+deck run is one single-threaded ngspice and has no CPU figure of its own, so its wall time
+stands in for it, marked (wall); that over-counts on a loaded machine, which is why the
+column adds up to more than the 302.8 CPU-minutes that the kernel counted.
 
 <!-- signoff_time: begin, generated by scripts/signoff_time.py -->
 
 | Configuration | Bench | Runs | CPU minutes | Longest run (wall minutes) |
 |---|---|---|---:|---:|
-| selsar | comp_headroom | 3 corners | 0.7 (wall) | 0.3 |
-| selsar | comp_noise | 3 corners | 2.6 (wall) | 0.9 |
-| selsar | convert | 3 corners | 92.5 (wall) | 31.0 |
-| selsar | dac_settle | 3 corners | 9.2 (wall) | 3.3 |
-| selsar | dc8 | 3 corners | 52.8 | 32.3 |
-| selsar | droop | 3 corners | 3.9 (wall) | 1.3 |
-| selsar | flow | 1 corner | 2.0 | 2.9 |
-| selsar | idle | 3 corners | 29.2 (wall) | 10.2 |
-| selsar | ladder | 3 corners, 8 samples | 1.8 (wall) | 0.4 |
-| selsar | logic | 1 corner | 0.4 | 0.5 |
-| selsar | midscale | 24 samples | 111.1 | 5.8 |
-| selsar | model | 3 corners | 48.0 | 21.7 |
-| selsar | power | 1 corner | 16.5 | 27.8 |
-| selsar | sim | 3 corners | 15.5 | 10.6 |
-| selsar | soa | 3 corners | 2.4 (wall) | 0.8 |
-| selsar | tap_kick | 3 corners | 23.2 (wall) | 8.5 |
-| selsar | track | 3 corners | 4.9 (wall) | 2.0 |
-| selsar | fault array_bit8_short_pair | 3 corners | 48.6 | 18.8 |
-| selsar | fault refsel_delay_typo | 3 corners | 50.8 | 18.7 |
-| selsar | fault rejected_trial_kept | 1 corner | 0.4 | 0.8 |
-| selsar | fault trim_select_swap | 3 corners | 1.7 (wall) | 1.0 |
-| selsar | total | wall of the spec check 61.1 and faults check 18.8 (report.json), folder span 79.9 | 518.3 (wall) | |
-| crossings | comp_headroom | 11 corners | 2.5 (wall) | 0.4 |
-| crossings | comp_noise | 11 corners | 8.9 (wall) | 0.9 |
-| crossings | dac_settle | 11 corners | 26.2 (wall) | 2.7 |
-| crossings | droop | 11 corners | 13.3 (wall) | 1.3 |
-| crossings | ladder | 11 corners | 2.9 (wall) | 0.4 |
-| crossings | ref_history | 11 corners | 204.5 (wall) | 20.7 |
-| crossings | soa | 11 corners | 34.3 (wall) | 3.4 |
-| crossings | tap_kick | 2 corners | 32.0 (wall) | 16.2 |
-| crossings | total | wall of the spec check 41.1 and faults check 0.0 (report.json), folder span 41.1 | 324.5 (wall) | |
-| cdac_array | array_weights | 3 corners | 0.1 (wall) | 0.0 |
-| cdac_array | fault array_centre_unit_on_b1 | no bench | 0.2 (wall) | 0.2 |
-| cdac_array | total | wall of the spec check 0.1 and faults check 0.3 (report.json), folder span 1.9 | 0.3 (wall) | |
+| selsar | comp_headroom | 3 corners | 0.3 (wall) | 0.1 |
+| selsar | comp_noise | 3 corners | 1.2 (wall) | 0.5 |
+| selsar | convert | 3 corners | 40.3 (wall) | 14.0 |
+| selsar | dac_settle | 3 corners | 3.8 (wall) | 1.4 |
+| selsar | dc8 | 3 corners | 23.5 | 12.4 |
+| selsar | droop | 3 corners | 1.7 (wall) | 0.6 |
+| selsar | flow | 1 corner | 1.4 | 1.9 |
+| selsar | idle | 3 corners | 16.7 (wall) | 6.0 |
+| selsar | ladder | 3 corners, 8 samples | 0.9 (wall) | 0.1 |
+| selsar | logic | 1 corner | 0.3 | 0.2 |
+| selsar | midscale | 24 samples | 62.4 | 6.5 |
+| selsar | model | 3 corners | 35.4 | 10.2 |
+| selsar | power | 1 corner | 10.6 | 15.6 |
+| selsar | sim | 3 corners | 5.7 | 2.8 |
+| selsar | soa | 3 corners | 3.2 (wall) | 1.3 |
+| selsar | tap_kick | 3 corners | 13.0 (wall) | 4.8 |
+| selsar | track | 3 corners | 4.2 (wall) | 1.6 |
+| selsar | fault refsel_delay_typo | 3 corners | 34.3 | 9.7 |
+| selsar | fault rejected_trial_kept | 1 corner | 0.3 | 0.2 |
+| selsar | fault trim_select_swap | 3 corners | 0.3 (wall) | 0.2 |
+| selsar | total | wall of the spec check 32.2 and faults check 9.7 (report.json), folder span 41.9 | 259.3 (wall) | |
+| crossings | comp_headroom | 11 corners | 0.9 (wall) | 0.1 |
+| crossings | comp_noise | 11 corners | 4.3 (wall) | 0.5 |
+| crossings | dac_settle | 11 corners | 10.2 (wall) | 1.3 |
+| crossings | droop | 11 corners | 3.2 (wall) | 0.3 |
+| crossings | ladder | 11 corners | 0.5 (wall) | 0.1 |
+| crossings | ref_history | 11 corners | 72.0 (wall) | 7.5 |
+| crossings | soa | 11 corners | 8.6 (wall) | 0.9 |
+| crossings | tap_kick | 2 corners | 9.7 (wall) | 5.0 |
+| crossings | total | wall of the spec check 36.6 and faults check 0.0 (report.json), folder span 36.6 | 109.4 (wall) | |
+| cdac_array | array_weights | 3 corners | 0.0 (wall) | 0.0 |
+| cdac_array | fault array_bit8_short_pair | 3 corners | 0.0 (wall) | 0.1 |
+| cdac_array | fault array_centre_unit_on_b1 | no bench | 0.1 (wall) | 0.1 |
+| cdac_array | total | wall of the spec check 0.0 and faults check 0.1 (report.json), folder span 0.3 | 0.1 (wall) | |
 
-CPU over all configurations: 346.1 minutes measured in the command benches, and at most 497.0 minutes in runs marked (wall). Those are deck runs, each one single-threaded ngspice, and faults that rerun no bench, whose CPU is taken as their wall time. That over-counts whenever the machine ran more processes than it has cores.
+CPU over all configurations: 173.8 minutes measured in the command benches, and at most 194.9 minutes in runs marked (wall). Those are deck runs, each one single-threaded ngspice, and faults that rerun no bench, whose CPU is taken as their wall time. That over-counts whenever the machine ran more processes than it has cores.
 
 <!-- signoff_time: end -->
 
-That run took 80 minutes on 8 cores: 61 minutes of selsar.toml's spec check, with
-crossings.toml (41 minutes) beside it, and 19 of its faults check. The run of ab4d3e6,
-the first with the ref_history deck, had taken 113 minutes, and the run of bf3f1c5 before
-it 86. Two changes took the 33 minutes back. The command benches now share runs between
-corners and samples: midscale used 111 CPU minutes against 211, because each sample's trim
-at tt is found once and not again at ss_cold and ff_hot; the model bench used 48 against 77,
-and the two faults that rerun the model bench 99 against 148, because the runs at typical
-of ss_cold and ff_hot are those of tt. The ref_history deck ends after the last conversion's
-bit 0 decision and runs one conversion after the idle in place of two, 143 clock cycles in
-place of 175; its 11 crossing runs took 205 minutes (counted as wall) against 289. The
-figures did not move: `scripts/side_by_side.py` found 916 figures and 139 codes of the
-unchanged benches the same to 0.01% as in the run of ab4d3e6 (comp_noise, tap_kick and
-track left out, because the script refuses a name printed twice in one log; tap_kick's
-tap shift and every figure of track read the same in a plain comparison of the logs).
-dac_settle moved with its deck's node shunt, and ref_history's largest error at
-ss_cold_bcs fell by 0.0001 LSB with the conversion it no longer runs. The 45-minute target of the sign-off time is still not met; the three
-attempts at it, with what each saved, are in `doc/failures.rst`.
+Most of the CPU goes to three things. The ref_history deck simulates 143 clock cycles of
+the whole core (about 4 minutes of one core) and runs at the 11 crossings and inside the
+model bench at each locked corner, and again in the refsel_delay_typo fault, which reruns
+the model bench at every corner. midscale runs 24 samples, and each sample away from tt
+finds the die's trim at tt and then its error at the corner, each from a conversion and
+two threshold searches of 14 trials. The whole-converter decks (convert, dc8, idle, sim,
+tap_kick, power) pay 2.5 to 4 s of one core for every clock cycle that they simulate,
+converting or not, most of it in the evaluation of the PSP transistors.
 
-Most of the time goes to midscale. Each of its 24 sample runs finds the die's trim at tt
-and then its error at the corner, each from a conversion and a clocked threshold search
-of 52 transients; a sample's runs at tt are made once and shared with its other corners. The whole-converter decks (convert, dc8, idle,
-sim, tap_kick, power) make most of the rest, at about 2 minutes of one core a conversion.
-Their solver settings stay as they were, because looser ones moved codes near the
-converter's transitions.
+The review's census put the sign-off at about 426 minutes of an idle core without shared
+runs. These cuts brought it to the run above, each with its evidence in doc/failures.rst
+and doc/solver.rst:
 
-### Step limits, side by side
-
-Two decks were given a largest time step of their own, where only the print step had
-capped it. Only comp_noise's change stands: its latch transient now takes steps of 20 ps
-at most instead of 5 ps, and it ran in about a third of the time at tt. The table
-compares it with the old deck at the three corners. The old deck's figures come from
-`signoff sim` runs at tt, ss_cold and ff_hot (2026-12-21), the new ones from the CI run
-above, both on the schematic. Every one of the deck's 81 figures at the three corners
-moved by 0.04% at most (`scripts/side_by_side.py`). At the crossings, noise_uv moved by
-0.01 uV at most in the two decimals of `doc/crossings.rst`, against the CI run of
-2026-12-20. The soa deck kept its 0.2 ns steps, because its peak depends on where the
-steps fall (doc/failures.rst). No deck that converts changed its solver settings, since
-reltol 1e-3 moved codes at tt, so no code is compared here.
-
-| Corner | Figure | 5 ps steps | 20 ps steps | Change (%) |
-|---|---|---:|---:|---:|
-| tt, 85 C | latch_uv_high | 32.5257 | 32.5267 | 0.00 |
-| tt, 85 C | latch_integration_ps_high | 1197.99 | 1197.85 | 0.01 |
-| tt, 85 C | latch_uv_low | 33.7586 | 33.7597 | 0.00 |
-| tt, 85 C | latch_integration_ps_low | 1200.84 | 1200.7 | 0.01 |
-| tt, 85 C | noise_uv | 84.7383 | 84.7388 | 0.00 |
-| ss_cold, 85 C | latch_uv_high | 26.576 | 26.5764 | 0.00 |
-| ss_cold, 85 C | latch_integration_ps_high | 3101.38 | 3101.24 | 0.00 |
-| ss_cold, 85 C | latch_uv_low | 27.4355 | 27.4359 | 0.00 |
-| ss_cold, 85 C | latch_integration_ps_low | 3129.29 | 3129.13 | 0.01 |
-| ss_cold, 85 C | noise_uv | 79.2589 | 79.259 | 0.00 |
-| ff_hot, 85 C | latch_uv_high | 39.442 | 39.4467 | 0.01 |
-| ff_hot, 85 C | latch_integration_ps_high | 574.846 | 574.6 | 0.04 |
-| ff_hot, 85 C | latch_uv_low | 41.0397 | 41.0445 | 0.01 |
-| ff_hot, 85 C | latch_integration_ps_low | 575.864 | 575.625 | 0.04 |
-| ff_hot, 85 C | noise_uv | 92.3958 | 92.398 | 0.00 |
+- the D and DONE pin drivers left out of every deck that judges codes or analog nodes
+  (about 30% of a conversion);
+- threshold searches of 14 trials to 20 uV in place of 26 to 2.4 uV;
+- the array_bit8_short_pair fault aimed at the drawn array's weight row in place of the
+  model bench at three corners;
+- xtrtol 2 in the conversion and midscale decks (20% of a conversion);
+- the ladder's operating points started at gmin stepping (40% of a tap run);
+- the midscale conversion ended once its code is read;
+- the simulations at once held near the core count.
 
 ## Layout of the repository
 
@@ -353,7 +318,7 @@ reltol 1e-3 moved codes at tt, so no code is compared here.
 | `flow/` | the controller's configuration, constraints and run script for the stock OpenROAD flow |
 | `model/` | the Python model of the converter (`model/README.md` gives its equations) |
 | `benches/` | ngspice decks and their include files, the scripts of the command benches (dc8, midscale, sim, power, model, logic, flow) and their shared runner `selsar_run.py`, the clocked comparator thresholds (`thresholds.py`), and the post scripts |
-| `scripts/` | `gen_cdac_array.py` writes `spice/cdac_array.spice`; `gates_to_spice.py` turns Yosys gates into a subcircuit; `crossings_table.py` writes `doc/crossings.rst`; `datasheet_plots.py` and `datasheet_tables.py` write the datasheet's plots and its table; `power_sta.py` is the OpenSTA power cross-check; `signoff_time.py` writes the CPU and wall minutes of a sign-off run and `side_by_side.py` compares the figures of two runs bench by bench; `gen_ref_history.py` writes the controller's outputs for `benches/ref_history.sp`; `trim_spread.py` compares the model's spread of ideal trim codes with the midscale samples of a sign-off run, and `history_convert.py` runs whole conversions astride 255/256 after a conversion history (a hand run) |
+| `scripts/` | `gen_cdac_array.py` writes `spice/cdac_array.spice`; `gates_to_spice.py` turns Yosys gates into a subcircuit; `crossings_table.py` writes `doc/crossings.rst`; `datasheet_plots.py` and `datasheet_tables.py` write the datasheet's plots and its table; `power_sta.py` is the OpenSTA power cross-check; `signoff_time.py` writes the CPU and wall minutes of a sign-off run bench by bench and `side_by_side.py` compares the figures of two runs; `solver_table.py` compares conversions under a solver setting with a reltol 1e-6 reference; `gen_ref_history.py` writes the controller's outputs for `benches/ref_history.sp`; `trim_spread.py` compares the model's spread of ideal trim codes with the midscale samples of a sign-off run, and `history_convert.py` runs whole conversions astride 255/256 after a conversion history (a hand run) |
 | `signoff/` | `selsar.toml` (the locked rows with our own), the locked `selsar.limits.toml`, `crossings.toml` (block benches at the crossings), `cdac_array.toml` (the drawn array) and `pending` |
 | `tests/` | tests of the measurement scripts, the model, the layout script and the plot scripts; `cases/` holds their inputs and `faults/` the planted faults |
-| `doc/` | `datasheet.rst` with `characteristics.rst` (generated) and `img/` (generated plots), `design_review.rst` (review table), `failures.rst` (design failures with cause and fix), `crossings.rst` (generated) and `signoff_time.rst` (generated, every run of the CI run with its start) |
+| `doc/` | `datasheet.rst` with `characteristics.rst` (generated) and `img/` (generated plots), `design_review.rst` (review table), `failures.rst` (design failures with cause and fix), `crossings.rst` (generated), and `solver.rst` with `solver_table.rst` (generated), the evidence for the solver settings |
