@@ -493,11 +493,11 @@ Sign-off time without shared runs
   With the row removed, CI on a fresh clone of 53999d8 took 42 minutes and 302.8
   CPU-minutes, with every configuration at SIGNOFF PASS: selsar.toml's spec check took
   32.2 minutes and its faults check 9.7, and crossings.toml, beside it, 36.6. The
-  45-minute target is met. The aim of 240 CPU-minutes, which a CI machine of 2 cores would need to
-  finish within its 120 minutes, is not: the largest items are the ref_history deck (11
-  crossing runs and 6 runs inside the model bench and its fault, about 4 minutes of one
-  core each), midscale (62 CPU-minutes), the model bench and the fault that reruns it (35
-  and 34) and convert (about 30). Not tried yet: xtrtol 2 in the convert, idle, tap_kick
-  and power decks, for which no reference run was made, and a stopped clock in
-  ref_history's idle, which is the only idle with the clock running at every locked
-  corner.
+  45-minute target is met. The aim of 240 CPU-minutes, which a CI machine of 2 cores
+  would need to finish within its 120 minutes, is not: the largest items are the
+  ref_history deck (11 crossing runs and 6 runs inside the model bench and its fault,
+  about 4 minutes of one core each), midscale (62 CPU-minutes), the model bench and the
+  fault that reruns it (35 and 34) and convert (about 30). Not tried yet: xtrtol 2 in the
+  convert, idle, tap_kick and power decks, for which no reference run was made, and a
+  stopped clock in ref_history's idle, which is the only idle with the clock running at
+  every locked corner.

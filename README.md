@@ -195,8 +195,9 @@ python3 -m pip install -r requirements.txt && make sim     # three conversions a
 python3 -m pip install -r requirements.txt && make test    # the tests
 ```
 
-`make sim` starts from the operating point with the nominal die's trim code and took 7
-minutes on one core in a hand run at tt beside other jobs (2026-12-20). `make BENCH CORNER=ss_cold` runs one bench at one corner,
+`make sim` starts from the operating point with the nominal die's trim code; the sim
+bench used 5.7 CPU-minutes for its three corners in CI on 53999d8, about 2 minutes of one
+core a corner. `make BENCH CORNER=ss_cold` runs one bench at one corner,
 `make layout` draws the array into `build/gds/`, `make crossings` runs the block benches at
 the crossings and rewrites `doc/crossings.rst`, and `make signoff` runs the whole sign-off
 of `signoff/selsar.toml`. CI (`.ci/run`) installs what it uses, runs `make test`, then
