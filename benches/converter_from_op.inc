@@ -1,7 +1,7 @@
 * Pins of the whole converter from the operating point, shared by the command
 * benches' decks. The run file sets trim and conversions and drives vin_src,
-* one value a conversion. The deck adds the converter itself. START rises before the third clock edge, so the
-* first conversion's cycle 1 begins at edge0.
+* one value a conversion, and the deck adds the converter itself. START rises
+* before the third clock edge, so the first conversion's cycle 1 begins at edge0.
 
 * A 1 Tohm shunt on every node gives the operating point a DC path everywhere. Without
 * it one mismatch sample's operating point fell back to a transient one at tt (midscale
