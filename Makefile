@@ -5,7 +5,7 @@ CORNER ?= tt
 NGSPICE_SCRIPTS := $(dir $(realpath $(shell command -v ngspice)))../share/ngspice/scripts
 BENCHES := convert idle dc8 midscale power comp_noise comp_headroom dac_settle droop ladder soa track tap_kick
 
-.PHONY: all cosim logic layout sim test signoff crossings clean $(BENCHES)
+.PHONY: all cosim logic layout sim test signoff crossings spectrum clean $(BENCHES)
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -20,7 +20,7 @@ build/cosim/sar_cosim.so: rtl/sar_logic.sv rtl/sar_cosim.v
 	cd build/cosim && ngspice -b $(NGSPICE_SCRIPTS)/vlnggen $(CURDIR)/rtl/sar_logic.sv $(CURDIR)/rtl/sar_cosim.v > vlnggen.log 2>&1
 	test -f $@ || { tail -20 build/cosim/vlnggen.log; exit 1; }
 
-# controller as kit gates, for the power bench
+# controller as unplaced kit gates
 logic: build/logic/sar_logic_gates.spice
 
 build/logic/sar_logic.json: rtl/sar_logic.sv
@@ -61,6 +61,15 @@ crossings: cosim layout
 	python3 scripts/crossings_table.py build/signoff/crossings -o doc/crossings.rst || exit 1; \
 	exit $$status
 
+# a -1 dBFS sine on transistors beside the model, for the datasheet (a record, not a gate):
+# make spectrum SPECTRUM_CORNERS=tt,ss_cold,ff_hot
+SPECTRUM_CORNERS ?= tt
+comma := ,
+spectrum: cosim layout
+	signoff sim signoff/records/spectrum.toml spectrum --corner $(SPECTRUM_CORNERS)
+	python3 scripts/spectrum_record.py $(foreach corner,$(subst $(comma), ,$(SPECTRUM_CORNERS)),build/signoff/spectrum/spec/spectrum/$(corner)) \
+	  -o doc/spectrum.rst --plot doc/img/spectrum.png
+
 # the drawn capacitor array, with the unit counts of its schematic
 layout: build/gds/cdac_array.gds
 
@@ -99,5 +108,5 @@ trim-spread:
 # OpenSTA's power of the controller against the power bench (a report, not a gate)
 POWER_RUN ?= build/signoff/selsar/spec/power/tt
 .PHONY: power-sta
-power-sta: logic
-	python3 scripts/power_sta.py $(if $(wildcard $(FLOW_RESULTS)/6_final.v),$(FLOW_RESULTS)/6_final.v --spef $(FLOW_RESULTS)/6_final.spef) --run $(POWER_RUN)
+power-sta:
+	python3 scripts/power_sta.py --run $(POWER_RUN)

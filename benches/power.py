@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""power: pin power of the converter with its controller cosimulated, plus the controller as kit gates."""
+"""power: pin power of the converter with its controller cosimulated, plus the routed controller as kit gates."""
 import os
 import re
+import signal
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -10,8 +13,16 @@ import numpy as np
 import selsar_run as sr
 from sim import NOMINAL_TRIM
 
-GATES = sr.ROOT / "build" / "logic" / "sar_logic_gates.spice"
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+KIT_CELLS = KIT / "spice" / "sg13g2_stdcell.spice"
+KIT_LIBERTY = KIT / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+# routed controller, made by the stock flow in the bench's own folder
+FLOW_RESULTS = Path("orfs/results/ihp-sg13g2/sar_logic/base")
+FLOW_CORES = 1
+FLOW_MINUTES = 40
+LOGIC_PORTS = ["clk", "start", "comp", "sample", "refsel", *(f"dac{bit}" for bit in range(8, -1, -1)),
+               *(f"d{bit}" for bit in range(9, -1, -1)), "done"]
 
 # The first conversion follows the idle and is left out of every average.
 INPUTS = [300, 800, 100]
@@ -148,10 +159,10 @@ def gate_codes(waves, vdd, period):
     return codes
 
 
-def kit_subset(netlist_text):
+def kit_subset(netlist_text, gates_text):
     """The kit's gate cells that the controller uses and the bench netlist does not hold."""
     have = set(re.findall(r"^\.subckt\s+(\S+)", netlist_text, re.MULTILINE | re.IGNORECASE))
-    need = set(re.findall(r"\s(sg13g2_\w+)\s*$", GATES.read_text(), re.MULTILINE)) - have
+    need = set(re.findall(r"^x\S*\s.*\s(sg13g2_\w+)\s*$", gates_text, re.MULTILINE)) - have
     chosen = {
         match.group(1): match.group(0)
         for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", KIT_CELLS.read_text(),
@@ -172,13 +183,63 @@ def converter_run(folder, header, netlist, values):
     return rows
 
 
-def gate_run(folder, header, netlist, start, stop, vdd):
+def routed_flow(folder):
+    """Route the controller in the bench's folder; return the results folder and the flow's CPU seconds."""
+    command = [sys.executable, str(sr.ROOT / "flow" / "orfs_run.py"), "--work", str(folder / "orfs"),
+               "--cores", str(FLOW_CORES), "--no-timing"]
+    with open(folder / "flow.log", "w") as log:
+        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
+    # wait4 rather than wait, for the CPU of the flow and of every tool it ran
+    deadline = time.monotonic() + FLOW_MINUTES * 60
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if time.monotonic() > deadline:
+            os.killpg(process.pid, signal.SIGKILL)
+            os.wait4(process.pid, 0)
+            process.returncode = -9
+            raise sr.RunError(f"the flow ran past {FLOW_MINUTES} minutes")
+        time.sleep(1)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0:
+        raise sr.RunError(f"the flow failed with exit {process.returncode}, see {folder / 'flow.log'}")
+    results = folder / FLOW_RESULTS
+    for name in ("6_final.v", "6_final.def", "6_final.spef"):
+        if not (results / name).is_file():
+            raise sr.RunError(f"the flow left no {name}")
+    return results, usage.ru_utime + usage.ru_stime
+
+
+def tool(command, folder, log, minutes=5):
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise sr.RunError(f"{Path(command[0]).name}: {error}") from error
+    (folder / log).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise sr.RunError(f"{Path(command[0]).name} failed: {(result.stderr.strip() or result.stdout.strip())[-300:]}")
+
+
+def routed_gates(folder, results, top="sar_logic", ports=LOGIC_PORTS):
+    """The routed netlist as a subcircuit, with the layout's own cells and its wire capacitance."""
+    # Yosys cannot parse the specify blocks of the kit's Verilog, so the cells come from the Liberty.
+    tool(["yosys", "-q", "-p", f"read_liberty -lib {KIT_LIBERTY}; read_verilog {results / '6_final.v'}; "
+          f"hierarchy -check -top {top}; write_json {top}_routed.json"], folder, "routed_yosys.log")
+    tool([sys.executable, str(sr.ROOT / "scripts" / "gates_to_spice.py"), f"{top}_routed.json",
+          "--library", str(KIT_CELLS), "--top", top, "--ports", " ".join(ports),
+          "--def", str(results / "6_final.def"), "--spef", str(results / "6_final.spef"),
+          "-o", f"{top}_routed.spice"], folder, "routed_spice.log")
+    return folder / f"{top}_routed.spice"
+
+
+def gate_run(folder, header, netlist, gates, start, stop, vdd):
     recorded = read_columns(folder / "logic_inputs.dat", list(LOGIC_INPUTS.values()))
     sources = [driver_source(f"v{node}_rec", node, recorded["time"], recorded[column], stop)
                for node, column in LOGIC_INPUTS.items()]
-    (folder / "kit_cells.spice").write_text(kit_subset(Path(netlist).read_text()))
+    (folder / "kit_cells.spice").write_text(kit_subset(Path(netlist).read_text(), gates.read_text()))
     run = [header.rstrip(), f".include {netlist}", f".include {folder / 'kit_cells.spice'}",
-           f".include {GATES}", f".param tstop={stop:.6e} maxstep={GATE_MAX_STEP:.3e}", *sources]
+           f".include {gates}", f".param tstop={stop:.6e} maxstep={GATE_MAX_STEP:.3e}", *sources]
     (folder / "gates_run.spice").write_text("\n".join(run) + "\n")
     sr.run_deck(folder, "power_gates", (sr.ROOT / "benches" / "power_gates.sp").read_text(), minutes=60)
     waves = read_columns(folder / "gates.dat", list(SUPPLIES.values()) + GATE_CODES)
@@ -192,18 +253,18 @@ def main():
     start = first_edge + 14 * sr.PERIOD
     stop = start + MEASURED * 14 * sr.PERIOD
     try:
-        if not GATES.exists():
-            raise sr.RunError(f"{GATES} is missing; run make logic")
         vdd = sr.header_vdd(header)
 
         cpu = sr.cpu_seconds()
-        rows = converter_run(folder, header, netlist, values)
+        rows, (results, flow_cpu) = sr.parallel(lambda: converter_run(folder, header, netlist, values),
+                                                lambda: routed_flow(folder))
         pins = pin_power(read_columns(folder / "pins.dat", ["v(vdd)", "i(vdd)", "v(vref)", "i(vref_src)", "v(ibias)"]),
                          start, stop)
-        converter_cpu = sr.cpu_seconds() - cpu
+        converter_cpu = sr.cpu_seconds() - cpu - flow_cpu
 
-        logic, codes = gate_run(folder, header, netlist, start, stop, vdd)
-        gates_cpu = sr.cpu_seconds() - cpu - converter_cpu
+        gates = routed_gates(folder, results)
+        logic, codes = gate_run(folder, header, netlist, gates, start, stop, vdd)
+        gates_cpu = sr.cpu_seconds() - cpu - converter_cpu - flow_cpu
         if codes != [code for _, code, _ in rows]:
             raise sr.RunError(f"gates published {codes}, the converter {[code for _, code, _ in rows]}")
         power = total_power({**pins, **logic})
@@ -214,6 +275,12 @@ def main():
     for vin, code, ideal in rows:
         print(f"vin {vin:.6f} V: code {code}, ideal {ideal}, error {code - ideal:+d}")
     print(f"gate run codes: {' '.join(str(code) for code in codes)}")
+    gate_lines = gates.read_text().splitlines()
+    print(f"gates: {sum(1 for line in gate_lines if line.startswith('x'))} cells routed by the stock flow "
+          f"in {folder / FLOW_RESULTS}")
+    for line in gate_lines[1:]:
+        if line.startswith("* "):
+            print(f"gates: {line[2:]}")
     print(f"averaged over conversions 2 to {len(INPUTS)}, {start * 1e6:.3f} us to {stop * 1e6:.3f} us")
     print(f"gates alone: {logic['gates']:.3f} uW")
     print(f"clock buffer (sg13g2_buf_8), START and comparator buffers driving the gates: {logic['drivers']:.3f} uW, "
@@ -222,7 +289,7 @@ def main():
     for name in ("vdd_uw", "vref_uw", "ibias_uw", "logic_uw"):
         print(f"{name} = {({**pins, **logic})[name]:.3f}")
     print(f"power_uw = {power:.3f}")
-    print(f"CPU: converter run {converter_cpu:.0f} s, gate run {gates_cpu:.0f} s")
+    print(f"CPU: converter run {converter_cpu:.0f} s, flow {flow_cpu:.0f} s, gate run {gates_cpu:.0f} s")
     return 0
 
 

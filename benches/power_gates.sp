@@ -1,6 +1,7 @@
 selsar power gates: the controller as kit gates, replayed from the converter run
 * gates_run.spice, written by the command bench, holds the corner, the kit cells,
-* the gates, the recorded clk_i, start and comp as sources, and the window.
+* the routed gates with their wire capacitance, the recorded clk_i, start and comp
+* as sources, and the window.
 
 .include gates_run.spice
 

@@ -91,11 +91,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "flow", help="the flow's WORK_HOME")
     parser.add_argument("--cores", type=int, default=2)
+    parser.add_argument("--no-timing", action="store_true", help="route only, without OpenSTA at the two corners")
     args = parser.parse_args()
     work = args.work.resolve()
 
     try:
-        for tool in ("make", "openroad", "sta"):
+        for tool in ("make", "openroad") if args.no_timing else ("make", "openroad", "sta"):
             if shutil.which(tool) is None:
                 raise FlowError(f"{tool} is not installed")
         flow_home = Path(os.environ.get("FLOW_HOME", ""))
@@ -117,6 +118,10 @@ def main():
                                           (reports / "5_route_drc.rpt").read_text())
         except OSError as error:
             raise FlowError(f"missing route report: {error}") from error
+
+        if args.no_timing:
+            print(f"route_violations = {violations}")
+            return 0
 
         corners = {}
         for corner, liberty in CORNERS.items():

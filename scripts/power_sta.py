@@ -103,33 +103,25 @@ def run(command, folder, log, env=None, minutes=10):
     return result.stdout
 
 
-def netlist_from_json(json_path, folder):
-    verilog = folder / "sar_logic.v"
-    run(["yosys", "-q", "-p", f"read_json {json_path}; write_verilog -noattr -noexpr {verilog}"],
-        folder, "yosys.log")
-    return verilog
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", nargs="?", type=Path,
-                        help="gate netlist in Verilog (default: the synthesised build/logic/sar_logic.json)")
-    parser.add_argument("--spef", type=Path, help="parasitics of the routed netlist")
+                        help="gate netlist in Verilog (default: the routed one in the bench's run folder)")
+    parser.add_argument("--spef", type=Path, help="its parasitics (default: those in the bench's run folder)")
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "selsar" / "spec" / "power" / "tt",
                         help="run folder of the power bench")
     parser.add_argument("-o", "--out", type=Path, default=ROOT / "build" / "power_sta")
     args = parser.parse_args(argv)
     args.out = args.out.resolve()
+    netlist = args.netlist or args.run / power.FLOW_RESULTS / "6_final.v"
+    spef = args.spef or args.run / power.FLOW_RESULTS / "6_final.spef"
 
     try:
         for path in [args.run / "command.log", args.run / "logic_inputs.dat", args.run / "header.spice", LIBERTY,
-                     *CELL_MODELS, *([args.spef] if args.spef else [])]:
+                     *CELL_MODELS, netlist, spef]:
             if not path.is_file():
                 raise CrossCheckError(f"{path} is missing")
         args.out.mkdir(parents=True, exist_ok=True)
-        netlist = args.netlist or netlist_from_json(ROOT / "build" / "logic" / "sar_logic.json", args.out)
-        if not netlist.is_file():
-            raise CrossCheckError(f"{netlist} is missing")
 
         log = (args.run / "command.log").read_text()
         logic, gates, window = bench_figures(log)
@@ -145,7 +137,7 @@ def main(argv=None):
             raise CrossCheckError(f"the replayed netlist gave codes {replayed}, the power bench {converted}")
         env = dict(os.environ, LIBERTY=str(LIBERTY), NETLIST=str(netlist.resolve()), VCD="power.vcd",
                    SCOPE="power_tb/dut", PERIOD_NS=f"{sr.PERIOD * 1e9:.6f}",
-                   SPEF=str(args.spef.resolve()) if args.spef else "")
+                   SPEF=str(spef.resolve()))
         report = run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "scripts" / "power_sta.tcl")],
                      args.out, "sta.log", env=env)
         sta = group_power(report) * 1e6
@@ -154,7 +146,7 @@ def main(argv=None):
         print(f"power_sta: {error}", file=sys.stderr)
         return 1
 
-    print(f"netlist {netlist}, parasitics {args.spef or 'none'}, activities from a VCD of the gate netlist "
+    print(f"netlist {netlist}, parasitics {spef}, activities from a VCD of the gate netlist "
           f"replaying the power bench's clock, START and comparator stream, {window[0] * 1e6:.3f} us to "
           f"{window[1] * 1e6:.3f} us")
     print("OpenSTA leaves out the clock net's own switching, because a port drives it; "

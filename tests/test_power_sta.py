@@ -94,3 +94,10 @@ def test_replayed_codes_in_order_and_unknown_ones_fail():
 def test_a_missing_bench_run_fails(tmp_path, capsys):
     assert power_sta.main(["--run", str(tmp_path / "nowhere"), "-o", str(tmp_path / "out")]) == 1
     assert "command.log is missing" in capsys.readouterr().err
+
+
+def test_a_bench_run_without_its_routed_netlist_fails(tmp_path, capsys):
+    for name in ("command.log", "logic_inputs.dat", "header.spice"):
+        (tmp_path / name).write_text("")
+    assert power_sta.main(["--run", str(tmp_path), "-o", str(tmp_path / "out")]) == 1
+    assert "orfs/results/ihp-sg13g2/sar_logic/base/6_final.v is missing" in capsys.readouterr().err
