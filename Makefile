@@ -67,7 +67,7 @@ SPECTRUM_CORNERS ?= tt
 comma := ,
 spectrum: cosim layout
 	signoff sim signoff/records/spectrum.toml spectrum --corner $(SPECTRUM_CORNERS)
-	python3 scripts/spectrum_record.py $(foreach corner,$(subst $(comma), ,$(SPECTRUM_CORNERS)),build/signoff/spectrum/spec/spectrum/$(corner)) \
+	python3 scripts/spectrum_record.py $(foreach corner,$(subst $(comma), ,$(SPECTRUM_CORNERS)),build/signoff/spectrum.sim.spectrum/spec/spectrum/$(corner)) \
 	  -o doc/spectrum.rst --plot doc/img/spectrum.png
 
 # the drawn capacitor array, with the unit counts of its schematic

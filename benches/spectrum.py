@@ -120,7 +120,7 @@ def main():
 
     print(f"sine: {DBFS:g} dBFS, {sine.frequency / 1e3:.3f} kHz, {CYCLES} cycles in {POINTS} conversions at "
           f"{RATE / 1e3:.1f} kS/s, {CHUNKS} runs of {per_chunk} conversions from the operating point, trim code "
-          f"{NOMINAL_TRIM} (the model's nominal die would trim to {ideal_trim:.2f})")
+          f"{NOMINAL_TRIM} (the model's nominal die has an ideal trim code of {ideal_trim:.2f} at this corner)")
     print("the model's die has the schematic's comparator without mismatch; 'model' is noiseless as the "
           "transient is, 'model_noise' adds kT/C and the comparator noise from .noise")
     print("conversion  vin_v  transistor  model  model_noise")

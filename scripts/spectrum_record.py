@@ -96,20 +96,23 @@ def table(runs, run_name):
         "     - Model with noise SNDR (dB)",
         "     - Codes off the model",
     ]
-    notes = []
+    differences, minutes, outside = [], [], []
     for corner, figures, cpu, record in runs:
         codes = np.array(record["transistor"]) - np.array(record["model"])
         lines += [f"   * - {corner}"] + [f"     - {figures[name]:.2f}" for name in (
             "transistor_sndr_db", "transistor_sfdr_db", "model_sndr_db", "model_sfdr_db", "model_noise_sndr_db")]
         lines.append(f"     - {np.count_nonzero(codes)}, at most {int(np.max(np.abs(codes)))} LSB")
         difference = figures["transistor_sndr_db"] - figures["model_sndr_db"]
-        verdict = "within" if abs(difference) <= FINDING_DB else "outside"
-        notes.append(f"At {corner} the transistors' SNDR is {difference:+.2f} dB from the noiseless model's, "
-                     f"{verdict} the {FINDING_DB} dB that would make it a finding, and the run took "
-                     f"{cpu / 60:.0f} CPU-minutes.")
+        differences.append(f"{difference:+.2f} dB at {corner}")
+        minutes.append(f"{cpu / 60:.0f}")
+        if abs(difference) > FINDING_DB:
+            outside.append(corner)
     first = runs[0][3]
+    verdict = (f"and the one at {' and '.join(outside)} is" if outside else "and none is")
     lines += ["", f"Each record is {first['points']} conversions of a {first['frequency'] / 1e3:.3f} kHz sine "
-              f"({first['cycles']} cycles). " + " ".join(notes)]
+              f"({first['cycles']} cycles). The transistors' SNDR less the noiseless model's reads "
+              f"{', '.join(differences)}. A difference beyond {FINDING_DB} dB would be a finding, {verdict}. "
+              f"The runs took {', '.join(minutes)} CPU-minutes."]
     return "\n".join(lines) + "\n"
 
 

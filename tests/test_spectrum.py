@@ -104,10 +104,10 @@ def test_a_quantised_sine_reads_its_known_sndr_and_the_difference_takes_its_sign
     assert figures["transistor_sndr_db"] < figures["model_sndr_db"] - 1
     text = spectrum_record.table([("tt", figures, cpu, record)], "a test run")
     difference = figures["transistor_sndr_db"] - figures["model_sndr_db"]
-    assert difference < 0 and f"At tt the transistors' SNDR is {difference:+.2f} dB from the noiseless model's" in text
+    assert difference < 0 and f"model's reads {difference:+.2f} dB at tt." in text
     assert "     - 22, at most 1 LSB" in text
-    assert "61 CPU-minutes" in text
-    assert "outside the 1.5 dB" in text
+    assert "took 61 CPU-minutes" in text
+    assert "and the one at tt is." in text
 
 
 def test_a_close_pair_is_within_the_finding_bound(tmp_path):
@@ -115,7 +115,7 @@ def test_a_close_pair_is_within_the_finding_bound(tmp_path):
     run = write_run(tmp_path / "run", {"transistor": ideal, "model": ideal, "model_noise": noisy(ideal)})
     figures, cpu, record = spectrum_record.read_run(run)
     text = spectrum_record.table([("ss_cold", figures, cpu, record)], "a test run")
-    assert "At ss_cold the transistors' SNDR is +0.00 dB" in text and "within the 1.5 dB" in text
+    assert "reads +0.00 dB at ss_cold." in text and "and none is." in text
     assert "     - 0, at most 0 LSB" in text
 
 
