@@ -1,7 +1,7 @@
 .. Written by scripts/datasheet_tables.py from the runs below. Do not edit it by hand:
    run `make datasheet` to renew it.
 
-Runs: ``signoff run`` of signoff/selsar.toml, signoff/crossings.toml and signoff/cdac_array.toml in CI on a fresh clone of 53999d8, 2026-12-22.
+Runs: ``signoff run`` of signoff/selsar.toml, signoff/crossings.toml and signoff/cdac_array.toml in CI on a fresh clone of ef2064e, 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ Runs: ``signoff run`` of signoff/selsar.toml, signoff/crossings.toml and signoff
      - dc8, model and schematic with extracted array, locked corners
    * - Power at VDD, VREF and IBIAS with the logic
      - 
-     - 26.8
-     - 26.8
+     - 28.5
+     - 28.5
      - uW
      - power, schematic with extracted array, tt
    * - Comparator input noise at 85 C, estimated from .noise

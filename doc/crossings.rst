@@ -9,7 +9,7 @@ with fast. The block benches are therefore run again at the crossings below, whi
 mix the MOS corner, supply, temperature and passive corners the other way round. Each
 row holds the specification's limit under a name of its own.
 
-Run: ``signoff run signoff/crossings.toml``, 2026-12-22 01:46 UTC, schematic with cdac_array extracted from its layout. Verdict: PASS.
+Run: ``signoff run signoff/crossings.toml``, 2026-12-22 04:58 UTC, schematic with cdac_array extracted from its layout. Verdict: PASS.
 Figures that miss their limit or are missing: 0.
 
 Corners

@@ -188,18 +188,35 @@ equations.
 
 .. include:: characteristics.rst
 
-The controller's share of the power (2.82 uW in the gate run at tt) was compared with
-OpenSTA's report_power of the routed controller with its parasitics and the typical
-Liberty, fed with the same conversions as a VCD: OpenSTA gives 7.44 uW, 2.6 times the
-gate run, most of it in the flip-flops' internal power (``make power-sta``, hand run of
-2026-12-20). The reason for that gap has not been found, so the power row's margin
-(26.8 uW against 40 uW in CI on 53999d8) should not be taken as finer than about 5 uW.
+The controller's share of the power is simulated from its routed netlist, which the power
+bench makes with the stock flow, with each net's wire capacitance from the flow's SPEF
+(4.54 uW of the 28.51 uW at tt in CI on ef2064e, against 2.82 uW from the unplaced
+netlist). OpenSTA's report_power of the same netlist with the same activity reads
+7.44 uW, because it adds the kit Liberty's unconditioned internal power of the
+flip-flops' clock pin to the state-dependent one. With those groups taken out of a copy
+of the Liberty it reads 4.94 uW, 8.8% above the gate run's 4.54 uW (``make power-sta``
+and hand runs of 2026-12-22, doc/failures.rst).
+
+Sine on transistors
+-------------------
+
+``make spectrum`` converts a coherent -1 dBFS sine of 96.875 kHz (31 cycles in 64
+conversions) on the whole converter, in four runs of 16 conversions from the operating
+point side by side, with the nominal trim code 16. The model's nominal die, built from
+block runs at the same corner with the comparator drawn without mismatch, converts the
+same sine at the transistors' own sampling instants. The transient is noiseless, so the
+noiseless model is the one to compare, and the model with kT/C and comparator noise
+(estimated from .noise) is given beside it. The specification's SNDR row is judged on the
+model's 200 dies over 4096 points (the table above).
+
+.. include:: spectrum.rst
 
 Curves
 ------
 
 The curves are drawn by ``scripts/datasheet_plots.py`` from the same runs as the table
-above (CI on 53999d8), and the array picture from its GDS.
+above (CI on ef2064e), except the sine on transistors, which ``make spectrum`` draws, and
+the array picture, which comes from its GDS.
 
 .. figure:: img/transfer.png
 
@@ -219,6 +236,11 @@ above (CI on 53999d8), and the array picture from its GDS.
 
    The model's output spectrum for a -1 dBFS sine near 95 kHz, worst die at the corner of
    the lowest SNDR (model bench).
+
+.. figure:: img/spectrum.png
+
+   Spectrum of the 64-point record at tt on transistors and in the noiseless model, nominal
+   die (``make spectrum``, schematic with the extracted array).
 
 .. figure:: img/power.png
 

@@ -217,8 +217,8 @@ Figures name their run. All runs are on the schematic with the drawn array extra
        CI run of 2026-12-20, schematic with the extracted array). OpenSTA puts the
        routed controller at 7.44 uW with its parasitics, 2.6 times the gate run, mostly in
        the flip-flops' internal power from the typical Liberty (``make power-sta``, hand
-       run of 2026-12-20). The cause of that gap is not found. The
-       whole-converter run with the gates inside still stops (failures.rst).
+       run of 2026-12-20). The gap is explained under R3-4, where the gate run
+       became the routed controller's. The whole-converter run with the gates inside still stops (failures.rst).
 
 At the crossings, x_tap_kick read 0.279 LSB at ff, 1.32 V, 85 C, res and cap wcs and
 0.255 LSB at 1.08 V against 0.25 LSB in the CI run of 2026-12-20 12:37. The MIM that
@@ -234,7 +234,7 @@ Review of the model, logic, power and datasheet
 The model, the logic bench, the flow, the power bench and the datasheet were reviewed
 after they landed, by a reviewer who read them against the specification, rebuilt the
 model's dies from the saved block figures and probed the reference toggle in a scratch
-deck. R3-3 and R3-4 are open and are listed with the runs that will cover them.
+deck. R3-3 was not reproduced and R3-4 is fixed.
 
 .. list-table::
    :header-rows: 1
@@ -305,20 +305,37 @@ deck. R3-3 and R3-4 are open and are listed with the runs that will cover them.
        small' at the bootstrap's isolation diode; no bench moves VIN during a hold, and
        the datasheet's SNDR comes from the model alone.
      - serious
-     - Open.
-     - ``make spectrum`` (to be built), the sine on transistors beside the model
-     - Open. Two stops of the same kind in CI on ab4d3e6 (dac_settle at fs_cold, in the
-       same diode, and ref_history at fs_hot) went away with the 1 Tohm node shunt taken
-       out of those decks; hand runs showed that the diode is only where ngspice gave up
-       and that no step size converged at that instant (doc/failures.rst). The sine run's
-       stop is not yet reproduced or explained.
+     - ``make spectrum`` runs the same kind of record (a -1 dBFS sine, 31 cycles in 64
+       conversions, four runs of 16 from the operating point, side by side) on
+       transistors, with ngspice's sine source, and puts the model's nominal die on the
+       same sampling instants beside it. The stop was not repeated, so no change to the
+       circuit or the deck answers it (doc/failures.rst, "A stop with a moving input,
+       not repeated").
+     - ``make spectrum`` at tt, ss_cold and ff_hot (a record, not a CI bench); the hand
+       runs listed in doc/failures.rst
+     - Not reproduced, cause not found. Six runs through the state that the review
+       describes (VIN at 0.375 V and falling at 22.5 us, at the rising edge of cycle 6 of
+       an upper-half conversion) went through, on the circuit that the review ran and on
+       today's, and so did the whole record at the three locked corners. The datasheet
+       gives the transistors' SNDR beside the model's: 59.81, 58.62 and
+       58.91 dB at tt, ss_cold and ff_hot against 59.43, 59.57 and 58.92 dB from the
+       noiseless model (``make spectrum`` on 170685c, schematic with the extracted array).
    * - R3-4
      - The power bench's gate run uses the unplaced netlist (2.82 uW), while OpenSTA puts
        the routed controller at 7.44 uW.
      - minor
-     - Open.
-     - power bench from the routed netlist with its SPEF (to be built); ``make power-sta``
-     - Open.
+     - The power bench runs the stock flow in its own folder beside the converter run and
+       simulates the routed netlist, with the cells that only the layout places and each
+       net's SPEF capacitance to ground. ``make power-sta`` reads that netlist and SPEF
+       from the bench's folder.
+     - power bench (row power); ``make power-sta``
+     - Fixed. The power row reads 28.51 uW, 4.54 uW of it in the routed controller's 229
+       cells with 0.613 pF of wire, where the unplaced netlist gave 2.82 uW (CI on
+       ef2064e, schematic with the extracted array). OpenSTA still reads 64% above the
+       gate run, because it adds
+       the kit Liberty's unconditioned internal_power group of the flip-flops' clock pin
+       to the state-dependent one (doc/failures.rst, "Controller power from the unplaced
+       netlist").
    * - R3-5
      - The only circuit fault (trim_select_swap) moved the ladder's step, not a model
        figure.

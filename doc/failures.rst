@@ -501,3 +501,46 @@ Sign-off time without shared runs
   convert, idle, tap_kick and power decks, for which no reference run was made, and a
   stopped clock in ref_history's idle, which is the only idle with the clock running at
   every locked corner.
+
+Controller power from the unplaced netlist
+  The power bench's gate run took the controller from Yosys's unplaced netlist, which has
+  no clock tree, no hold or I/O buffers and no wiring. It read 2.82 uW, while OpenSTA put
+  the routed controller at 7.44 uW (review finding R3-4). The bench now runs the stock
+  flow in its own folder beside the converter run and simulates the routed netlist: the
+  flow's 229 cells, and 0.613 pF of wire on 231 nets from its SPEF, each net's total to
+  ground. Its 1953 fill cells hold no devices and are left out. Replayed with the same
+  stimulus, the unplaced netlist gave 2.81 uW, the routed cells without their wires 3.99 uW
+  and with them 4.48 uW (gate runs beside a hand run of the power bench, 2026-12-22). The
+  clock tree, the buffers, the tie cells and the resizing add 1.18 uW, and the wires
+  0.56 uW. In CI on ef2064e the power row read 28.51 uW, 4.54 uW of it in the gates, and
+  the gate run took 884 s of CPU in place of about 490 s.
+
+  OpenSTA, fed with the activity of the same run, still reads 7.44 uW, 64% above the
+  bench's 4.54 uW. The kit's Liberty gives the flip-flops' clock pin (and a few other
+  inputs) internal_power groups with when conditions and one more group without a
+  condition, and OpenSTA adds the unconditioned group to the matching state's, so each
+  clock edge is counted once through its state and again through the default. Its power
+  debug trace of one flip-flop's clock pin showed 60.7 nW from the matching state and
+  89.3 nW more from the unconditioned group, while a SPICE run of one sg13g2_dfrbpq_1
+  with Q held took 19.1 to 19.3 fJ a cycle, near the Liberty's state value of about
+  21 fJ. With the unconditioned groups taken out of a copy of the Liberty wherever
+  conditioned groups cover the same pin, OpenSTA read 4.94 uW, 8.8% above the bench (hand
+  runs, 2026-12-22). ``make power-sta`` uses the kit's Liberty as it is and keeps reporting
+  the gap.
+
+A stop with a moving input, not repeated
+  The review's whole-converter run with a -1 dBFS sine (finding R3-3) stopped at 22.5 us
+  with 'timestep too small', reported at the bootstrap's isolated p-well diode, at the
+  rising edge of cycle 6 of an upper-half conversion, with VIN falling through 0.375 V.
+  A sine of 135 degrees' phase puts VIN at 0.3749 V and falling at 22.5 us in a run of
+  five conversions from the operating point, which is that instant. It went through on
+  the circuit that the review ran (33c4938; no circuit file changed before 872ca62) with
+  gear, reltol 1e-4, trtol 1 and the D and DONE drivers, and again there with the sine
+  as a PWL of 1 ns points, with a 1 ns time step in place of 5 ns, and with no largest
+  step. On today's circuit it went through at trtol 1 and at xtrtol 2 (hand runs,
+  2026-12-22). The whole 64-point record in four runs went through at tt at xtrtol 2, at
+  trtol 1, and at trtol 1 with the pin drivers and their loads, with the same 64 codes
+  all three times, and at ss_cold and ff_hot (``make spectrum`` and hand runs). No run
+  here repeated the stop, so its cause is not found. The earlier stops of this kind
+  (above, "Crossing runs stopped after refsel's change") also followed the solver's path
+  and went away with small changes to the deck.

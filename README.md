@@ -36,13 +36,11 @@ conversion's CPU.
 ## Results
 
 These figures come from `signoff run` on every configuration in CI on a fresh clone of
-commit 53999d8 (2026-12-22), with no run shared between corners or samples and the
-sign-off's cuts of CPU (the Sign-off time section below). Every configuration ended
-SIGNOFF PASS, with every fault caught, and each figure below is the same as in CI on
-13045ad to the digits shown except the midscale samples' ideal trim codes (14.46 to
-16.83 against 14.49 to 16.88) and trimmed errors (0.25, 0.47 and 0.32 LSB against 0.26,
-0.46 and 0.32), whose threshold searches now resolve 20 uV in place of 2.4 uV. The ref_history run at fs_hot, which had stopped with 'timestep too
-small', now goes through with the D and DONE drivers out of the deck's core.
+commit ef2064e (2026-12-22), with no run shared between corners or samples (the
+Sign-off time section below). Every configuration ended SIGNOFF PASS, with every fault
+caught. Each figure below is the same as in CI on 53999d8 to the digits shown except
+the power, 28.51 uW against 26.78 uW, since the power bench now simulates the routed
+controller with its wiring in place of the unplaced one.
 Every block is simulated from its schematic, with estimated wire loads
 between blocks, except the capacitor array, which is drawn and simulated from its
 extracted layout (capacitance only) in every bench. Rows marked model come from the
@@ -75,7 +73,7 @@ corners and the crossings.
 | Bit 8's lower-half decision against its settled value, after an idle, eight back to back and after a 6 us idle (ref_history, own) | 0.1 LSB | 0.003 | 0.045 | 0.001 | met; 0.0005 to 0.019 at the 11 crossings |
 | HD2 of held values, 95 kHz sine (sampling_hd2_stretch, own stretch) | 89 uV | 4.3 | 11.0 | 4.6 | met |
 | Largest bit-weight error of the extracted array (array_weights, cdac_array.toml) | 0.05 LSB | 0.007 | 0.006 | 0.008 | met, extracted; drc, lvs and pex pass |
-| Power at typical, with the logic and VREF current (power) | 40 uW | 26.78 | | | met |
+| Power at typical, with the logic and VREF current (power) | 40 uW | 28.51 | | | met, routed controller |
 | Midscale DNL after trim, worst of 200 dies (midscale_dnl, and its 0.5 LSB stretch) | 0.8 LSB | 0.26 | 0.71 | 0.62 | met, model; stretch missed at ss_cold and ff_hot |
 | SNDR, -1 dBFS sine near 95 kHz, worst of 200 dies (sndr) | at least 55 dB | 58.3 | 57.9 | 57.6 | met, model |
 | SFDR, same sine (sfdr_stretch) | at least 70 dB | 64.8 | 64.2 | 63.1 | stretch missed, model |
@@ -102,15 +100,22 @@ the skirts and the comparator change and 88.7 ns with the deck's node shunt, whi
 deck no longer carries, still under the 90 ns design target. The worst code error at ss_cold (+4 LSB) is the first
 conversion after power-up, 38 us after the supplies rise, while the tap is still waking
 (its time constant gives 67 us to 0.25 LSB at ss_cold, ladder bench). The power bench runs the
-converter with its controller cosimulated for the pin power, then the synthesised
-controller as kit gates in a run of its own, driven by the first run's clock, START and
-comparator stream, and adds the two: 22.23 uW at VDD, 1.27 uW at VREF, 0.54 uW at IBIAS
-and 2.82 uW in the gates. OpenSTA puts the routed controller at 7.44 uW (`make power-sta`,
-hand run), 2.6 times the gate run, and the gap is not explained yet. The model's SFDR
+converter with its controller cosimulated for the pin power, routes the controller with
+the stock flow in its own folder at the same time, then runs the routed controller as
+kit gates with each net's SPEF capacitance, driven by the first run's clock, START and
+comparator stream, and adds the two: 22.16 uW at VDD, 1.27 uW at VREF, 0.54 uW at IBIAS
+and 4.54 uW in the gates. The unplaced netlist gave 2.82 uW; the clock tree, buffers and
+tie cells add about 1.2 uW and the wires about 0.6 uW. OpenSTA puts the routed controller
+at 7.44 uW, because it adds the kit Liberty's unconditioned internal power of the
+flip-flops' clock pin to the state-dependent one, and at 4.94 uW with those groups taken
+out of a copy of the Liberty (`make power-sta` and hand runs, doc/failures.rst). The model's SFDR
 stays under the 70 dB stretch row because the reference toggle after a lower-half MSB
 takes a charge off the held plate that changes with the held level, which bends the lower
 half (doc/failures.rst). The model agrees with the transistors' codes within one code at
-every corner.
+every corner. A -1 dBFS sine of 96.875 kHz on transistors, 64 conversions of the nominal
+die (`make spectrum`, a record and not a CI bench), reads an SNDR of 59.81, 58.62 and
+58.91 dB at tt, ss_cold and ff_hot against 59.43, 59.57 and 58.92 dB from the noiseless
+model on the same record (doc/datasheet.rst, "Sine on transistors").
 
 The block benches also run at 11 crossings of the specification's ranges
 (`signoff/crossings.toml`: ss hot, ff cold, ff hot at 1.08 V, sf and fs, and the
@@ -177,9 +182,11 @@ The project needs these on the machine (the `chip` machine image has them):
   and its cocotb testbench runs in Verilator).
 - Icarus Verilog 13 (the controller's reset test, and the gate netlist for the power
   cross-check).
-- Yosys with read_slang (the controller is synthesised to sg13g2_stdcell for the power bench).
+- Yosys with read_slang (the controller is synthesised to sg13g2_stdcell, and the power bench
+  reads the routed netlist back).
 - OpenROAD with OpenSTA, and OpenROAD-flow-scripts with its ihp-sg13g2 platform under
-  `$FLOW_HOME` (the controller's place and route and its timing).
+  `$FLOW_HOME` (the controller's place and route, its timing, and the routed netlist and
+  SPEF of the power bench).
 - KLayout, Magic and Netgen, which `signoff` runs for the array's DRC, LVS and extraction.
 - The IHP SG13G2 kit (ihp-sg13g2) under `$PDK_ROOT`.
 - Python 3.11 with the packages in `requirements.txt` (numpy for the model, gdstk draws
@@ -196,7 +203,7 @@ python3 -m pip install -r requirements.txt && make test    # the tests
 ```
 
 `make sim` starts from the operating point with the nominal die's trim code; the sim
-bench used 5.7 CPU-minutes for its three corners in CI on 53999d8, about 2 minutes of one
+bench used 6.3 CPU-minutes for its three corners in CI on ef2064e, about 2 minutes of one
 core a corner. `make BENCH CORNER=ss_cold` runs one bench at one corner,
 `make layout` draws the array into `build/gds/`, `make crossings` runs the block benches at
 the crossings and rewrites `doc/crossings.rst`, and `make signoff` runs the whole sign-off
@@ -207,7 +214,11 @@ of everything it ran. The next section gives its time.
 
 `make logic-bench` runs the controller's cocotb testbench and its reset test, `make flow`
 places and routes the controller into `build/flow/`, and `make power-sta` compares
-OpenSTA's power of the controller with the power bench's gate run. `make datasheet`
+OpenSTA's power of the routed controller with the power bench's gate run, from the
+netlist and SPEF in the bench's folder. `make spectrum` converts a -1 dBFS sine on
+transistors beside the model and rewrites `doc/spectrum.rst` and `doc/img/spectrum.png`
+(`SPECTRUM_CORNERS=tt,ss_cold,ff_hot` for all three locked corners, about 150
+CPU-minutes); it is a record for the datasheet and gates nothing. `make datasheet`
 redraws `doc/img/` and rewrites `doc/characteristics.rst` from the runs that `signoff run`
 of each configuration in `signoff/` leaves in `build/signoff/`, and `make timing` rewrites the
 Sign-off time table below from the same runs.
@@ -219,12 +230,18 @@ unless they give the codes either side.
 
 ## Sign-off time
 
-CI on a fresh clone of 53999d8 (2026-12-22) took 42 minutes on 8 cores, and the kernel
-counted 302.8 CPU-minutes for everything that `.ci/run` ran. Every configuration ended
-SIGNOFF PASS. The target of 45 minutes is met. The aims of 30 minutes and of 240
-CPU-minutes, which a CI machine of 2 cores would need to finish within 120 minutes, are
-not (doc/failures.rst, "Sign-off time without shared runs"). selsar.toml's spec check took
-32.2 minutes and its faults check 9.7, and crossings.toml ran beside them for 36.6 minutes.
+CI on a fresh clone of ef2064e (2026-12-22) took 48 minutes on 8 cores, and the kernel
+counted 341.1 CPU-minutes for everything that `.ci/run` ran. Every configuration ended
+SIGNOFF PASS. selsar.toml's spec check took 37.8 minutes and its faults check 10.2, and
+crossings.toml ran beside them for 41.3 minutes. The target of 45 minutes, which CI on
+53999d8 met with 42 minutes and 302.8 CPU-minutes, is missed by 3 minutes, and the aims of
+30 minutes and of 240 CPU-minutes, which a CI machine of 2 cores would need to finish
+within 120 minutes, are not met (doc/failures.rst, "Sign-off time without shared runs").
+The power bench added most of the difference: it now routes the controller (1.3
+CPU-minutes) and simulates the routed gates (884 s of CPU in place of about 490 s), and at
+25.3 minutes it is the longest run of selsar.toml's spec check. The other command benches
+each took about 10% more CPU than in CI on 53999d8 (midscale 70.7 against 62.4 minutes)
+with no change to their decks or circuits, which these two runs do not explain.
 
 Every run is made at its own corner and sample, and no bench keeps results for another.
 CI starts `signoff run` on the three configurations at once, selsar.toml and
@@ -240,48 +257,48 @@ and the CPU-minutes from bash's `times`.
 The table below is written by `scripts/signoff_time.py` (`make timing`) from that run. A
 deck run is one single-threaded ngspice and has no CPU figure of its own, so its wall time
 stands in for it, marked (wall); that over-counts on a loaded machine, which is why the
-column adds up to more than the 302.8 CPU-minutes that the kernel counted.
+column adds up to more than the 341.1 CPU-minutes that the kernel counted.
 
 <!-- signoff_time: begin, generated by scripts/signoff_time.py -->
 
 | Configuration | Bench | Runs | CPU minutes | Longest run (wall minutes) |
 |---|---|---|---:|---:|
-| selsar | comp_headroom | 3 corners | 0.3 (wall) | 0.1 |
-| selsar | comp_noise | 3 corners | 1.2 (wall) | 0.5 |
-| selsar | convert | 3 corners | 40.3 (wall) | 14.0 |
-| selsar | dac_settle | 3 corners | 3.8 (wall) | 1.4 |
-| selsar | dc8 | 3 corners | 23.5 | 12.4 |
-| selsar | droop | 3 corners | 1.7 (wall) | 0.6 |
-| selsar | flow | 1 corner | 1.4 | 1.9 |
-| selsar | idle | 3 corners | 16.7 (wall) | 6.0 |
+| selsar | comp_headroom | 3 corners | 0.5 (wall) | 0.2 |
+| selsar | comp_noise | 3 corners | 1.5 (wall) | 0.6 |
+| selsar | convert | 3 corners | 46.1 (wall) | 15.7 |
+| selsar | dac_settle | 3 corners | 3.6 (wall) | 1.5 |
+| selsar | dc8 | 3 corners | 26.7 | 14.6 |
+| selsar | droop | 3 corners | 1.5 (wall) | 0.5 |
+| selsar | flow | 1 corner | 1.3 | 1.9 |
+| selsar | idle | 3 corners | 17.3 (wall) | 5.9 |
 | selsar | ladder | 3 corners, 8 samples | 0.9 (wall) | 0.1 |
 | selsar | logic | 1 corner | 0.3 | 0.2 |
-| selsar | midscale | 24 samples | 62.4 | 6.5 |
-| selsar | model | 3 corners | 35.4 | 10.2 |
-| selsar | power | 1 corner | 10.6 | 15.6 |
-| selsar | sim | 3 corners | 5.7 | 2.8 |
-| selsar | soa | 3 corners | 3.2 (wall) | 1.3 |
-| selsar | tap_kick | 3 corners | 13.0 (wall) | 4.8 |
-| selsar | track | 3 corners | 4.2 (wall) | 1.6 |
-| selsar | fault refsel_delay_typo | 3 corners | 34.3 | 9.7 |
+| selsar | midscale | 24 samples | 70.7 | 7.6 |
+| selsar | model | 3 corners | 39.2 | 11.0 |
+| selsar | power | 1 corner | 19.4 | 25.3 |
+| selsar | sim | 3 corners | 6.3 | 3.5 |
+| selsar | soa | 3 corners | 2.8 (wall) | 1.1 |
+| selsar | tap_kick | 3 corners | 12.9 (wall) | 4.7 |
+| selsar | track | 3 corners | 4.3 (wall) | 1.5 |
+| selsar | fault refsel_delay_typo | 3 corners | 35.8 | 10.2 |
 | selsar | fault rejected_trial_kept | 1 corner | 0.3 | 0.2 |
 | selsar | fault trim_select_swap | 3 corners | 0.3 (wall) | 0.2 |
-| selsar | total | wall of the spec check 32.2 and faults check 9.7 (report.json), folder span 41.9 | 259.3 (wall) | |
-| crossings | comp_headroom | 11 corners | 0.9 (wall) | 0.1 |
-| crossings | comp_noise | 11 corners | 4.3 (wall) | 0.5 |
-| crossings | dac_settle | 11 corners | 10.2 (wall) | 1.3 |
-| crossings | droop | 11 corners | 3.2 (wall) | 0.3 |
-| crossings | ladder | 11 corners | 0.5 (wall) | 0.1 |
-| crossings | ref_history | 11 corners | 72.0 (wall) | 7.5 |
-| crossings | soa | 11 corners | 8.6 (wall) | 0.9 |
-| crossings | tap_kick | 2 corners | 9.7 (wall) | 5.0 |
-| crossings | total | wall of the spec check 36.6 and faults check 0.0 (report.json), folder span 36.6 | 109.4 (wall) | |
+| selsar | total | wall of the spec check 37.8 and faults check 10.2 (report.json), folder span 48.0 | 291.8 (wall) | |
+| crossings | comp_headroom | 11 corners | 0.6 (wall) | 0.1 |
+| crossings | comp_noise | 11 corners | 3.5 (wall) | 0.5 |
+| crossings | dac_settle | 11 corners | 11.5 (wall) | 1.5 |
+| crossings | droop | 11 corners | 3.9 (wall) | 0.5 |
+| crossings | ladder | 11 corners | 0.7 (wall) | 0.1 |
+| crossings | ref_history | 11 corners | 82.0 (wall) | 8.8 |
+| crossings | soa | 11 corners | 8.9 (wall) | 1.2 |
+| crossings | tap_kick | 2 corners | 12.3 (wall) | 6.3 |
+| crossings | total | wall of the spec check 41.3 and faults check 0.0 (report.json), folder span 41.3 | 123.4 (wall) | |
 | cdac_array | array_weights | 3 corners | 0.0 (wall) | 0.0 |
 | cdac_array | fault array_bit8_short_pair | 3 corners | 0.0 (wall) | 0.1 |
 | cdac_array | fault array_centre_unit_on_b1 | no bench | 0.1 (wall) | 0.1 |
 | cdac_array | total | wall of the spec check 0.0 and faults check 0.1 (report.json), folder span 0.3 | 0.1 (wall) | |
 
-CPU over all configurations: 173.8 minutes measured in the command benches, and at most 194.9 minutes in runs marked (wall). Those are deck runs, each one single-threaded ngspice, and faults that rerun no bench, whose CPU is taken as their wall time. That over-counts whenever the machine ran more processes than it has cores.
+CPU over all configurations: 200.1 minutes measured in the command benches, and at most 215.3 minutes in runs marked (wall). Those are deck runs, each one single-threaded ngspice, and faults that rerun no bench, whose CPU is taken as their wall time. That over-counts whenever the machine ran more processes than it has cores.
 
 <!-- signoff_time: end -->
 
@@ -318,8 +335,8 @@ and doc/solver.rst:
 | `tb/` | the controller's cocotb testbench and its Icarus reset test |
 | `flow/` | the controller's configuration, constraints and run script for the stock OpenROAD flow |
 | `model/` | the Python model of the converter (`model/README.md` gives its equations) |
-| `benches/` | ngspice decks and their include files, the scripts of the command benches (dc8, midscale, sim, power, model, logic, flow) and their shared runner `selsar_run.py`, the clocked comparator thresholds (`thresholds.py`), and the post scripts |
-| `scripts/` | `gen_cdac_array.py` writes `spice/cdac_array.spice`; `gates_to_spice.py` turns Yosys gates into a subcircuit; `crossings_table.py` writes `doc/crossings.rst`; `datasheet_plots.py` and `datasheet_tables.py` write the datasheet's plots and its table; `power_sta.py` is the OpenSTA power cross-check; `signoff_time.py` writes the CPU and wall minutes of a sign-off run bench by bench and `side_by_side.py` compares the figures of two runs; `solver_table.py` compares conversions under a solver setting with a reltol 1e-6 reference; `gen_ref_history.py` writes the controller's outputs for `benches/ref_history.sp`; `trim_spread.py` compares the model's spread of ideal trim codes with the midscale samples of a sign-off run, and `history_convert.py` runs whole conversions astride 255/256 after a conversion history (a hand run) |
-| `signoff/` | `selsar.toml` (the locked rows with our own), the locked `selsar.limits.toml`, `crossings.toml` (block benches at the crossings), `cdac_array.toml` (the drawn array) and `pending` |
+| `benches/` | ngspice decks and their include files, the scripts of the command benches (dc8, midscale, sim, power, model, logic, flow, and spectrum, which only `make spectrum` runs) and their shared runner `selsar_run.py`, the clocked comparator thresholds (`thresholds.py`), and the post scripts |
+| `scripts/` | `gen_cdac_array.py` writes `spice/cdac_array.spice`; `gates_to_spice.py` turns Yosys gates into a subcircuit, with the routed layout's own cells and wire capacitance when given its DEF and SPEF; `crossings_table.py` writes `doc/crossings.rst`; `datasheet_plots.py` and `datasheet_tables.py` write the datasheet's plots and its table; `power_sta.py` is the OpenSTA power cross-check; `spectrum_record.py` writes the table and plot of `make spectrum`; `signoff_time.py` writes the CPU and wall minutes of a sign-off run bench by bench and `side_by_side.py` compares the figures of two runs; `solver_table.py` compares conversions under a solver setting with a reltol 1e-6 reference; `gen_ref_history.py` writes the controller's outputs for `benches/ref_history.sp`; `trim_spread.py` compares the model's spread of ideal trim codes with the midscale samples of a sign-off run, and `history_convert.py` runs whole conversions astride 255/256 after a conversion history (a hand run) |
+| `signoff/` | `selsar.toml` (the locked rows with our own), the locked `selsar.limits.toml`, `crossings.toml` (block benches at the crossings), `cdac_array.toml` (the drawn array), `pending`, and `records/spectrum.toml`, which `make spectrum` runs and CI does not |
 | `tests/` | tests of the measurement scripts, the model, the layout script and the plot scripts; `cases/` holds their inputs and `faults/` the planted faults |
-| `doc/` | `datasheet.rst` with `characteristics.rst` (generated) and `img/` (generated plots), `design_review.rst` (review table), `failures.rst` (design failures with cause and fix), `crossings.rst` (generated), and `solver.rst` with `solver_table.rst` (generated), the evidence for the solver settings |
+| `doc/` | `datasheet.rst` with `characteristics.rst` (generated) and `img/` (generated plots), `design_review.rst` (review table), `failures.rst` (design failures with cause and fix), `crossings.rst` (generated), `solver.rst` with `solver_table.rst` (generated), the evidence for the solver settings, and `spectrum.rst` (generated by `make spectrum`) |
