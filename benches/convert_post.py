@@ -59,19 +59,27 @@ def decode(waves, vdd):
     # the median spacing, so that a stopped clock does not stretch the period
     period = float(np.median(np.diff(clock)))
     done = rising_edges(time, waves["v(done)"], half)
-    samples = falling_edges(time, waves["v(xdut.xcore.sample)"], half)
     rows = []
-    for edge in done:
+    for edge, instant in zip(done, sampling_instants(waves, vdd, done)):
         # D is read in the middle of the DONE cycle
         at = edge + period / 2
         bits = [np.interp(at, time, waves[f"v(d{bit})"]) > half for bit in range(9, -1, -1)]
         code = int("".join("1" if bit else "0" for bit in bits), 2)
-        earlier = samples[samples < edge]
-        if len(earlier) == 0:
-            raise WaveformError(f"DONE at {edge:.4g} s has no sampling instant before it")
-        vin = float(np.interp(earlier[-1], time, waves["v(vin_src)"]))
+        vin = float(np.interp(instant, time, waves["v(vin_src)"]))
         rows.append((vin, code, ideal_code(vin)))
     return period, done, rows
+
+
+def sampling_instants(waves, vdd, done):
+    """The switch's opening before each DONE edge."""
+    opening = falling_edges(waves["time"], waves["v(xdut.xcore.sample)"], vdd / 2)
+    instants = []
+    for edge in done:
+        earlier = opening[opening < edge]
+        if len(earlier) == 0:
+            raise WaveformError(f"DONE at {edge:.4g} s has no sampling instant before it")
+        instants.append(float(earlier[-1]))
+    return instants
 
 
 def load(data=None):

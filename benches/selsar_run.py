@@ -216,12 +216,17 @@ def input_source(values):
     return "vin_src vin_src 0 pwl(" + "\n+ ".join(points) + ")"
 
 
-def run_file(header, netlist, trim, values=(), logic=None):
-    """run.spice for a deck: the corner, the circuit, the trim code and VIN."""
+def run_file(header, netlist, trim, values=(), logic=None, source=None):
+    """run.spice for a deck: the corner, the circuit, the trim code and VIN. VIN steps to each
+    of values in turn, or source, a (conversions, vin_src line) pair, drives it instead."""
     lines = [header.rstrip(), f".include {netlist}"]
+    if values and source:
+        raise RunError("VIN takes either values or a source")
     if values:
-        lines += [(logic or COSIM_LOGIC.format(root=ROOT)).rstrip(), f".param conversions={len(values)}",
-                  input_source(values)]
+        source = (len(values), input_source(values))
+    if source:
+        count, line = source
+        lines += [(logic or COSIM_LOGIC.format(root=ROOT)).rstrip(), f".param conversions={count}", line]
     lines.append(f".param trim={trim_code(trim)}")
     return "\n".join(lines) + "\n"
 

@@ -37,33 +37,17 @@ def chunk_source(sine, chunk, per_chunk):
     return f"vin_src vin_src 0 sin({sine.centre:.7f} {sine.amplitude:.7f} {sine.frequency:.6f} 0 0 {degrees:.9f})"
 
 
-def run_text(header, netlist, trim, count, source):
-    return "\n".join([header.rstrip(), f".include {netlist}", sr.COSIM_LOGIC.format(root=ROOT).rstrip(),
-                      f".param conversions={count}", source, f".param trim={sr.trim_code(trim)}"]) + "\n"
-
-
-def sampling_instants(waves, vdd, done):
-    """The switch's opening before each DONE pulse."""
-    opening = convert_post.falling_edges(waves["time"], waves["v(xdut.xcore.sample)"], vdd / 2)
-    instants = []
-    for edge in done:
-        earlier = opening[opening < edge]
-        if len(earlier) == 0:
-            raise convert_post.WaveformError(f"DONE at {edge:.4g} s has no sampling instant before it")
-        instants.append(float(earlier[-1]))
-    return instants
-
-
 def chunk(folder, header, netlist, sine, number, per_chunk, vdd):
     """Codes and sampling instants of one chunk, the instants on the record's time axis."""
     sr.write_spiceinit(folder, sr.CONVERSION_SOLVER)
     source = chunk_source(sine, number, per_chunk)
-    sr.run_bench_deck(folder, "conversions", run_text(header, netlist, NOMINAL_TRIM, per_chunk, source), minutes=90)
+    sr.run_bench_deck(folder, "conversions", sr.run_file(header, netlist, NOMINAL_TRIM, source=(per_chunk, source)),
+                      minutes=90)
     waves = convert_post.read_waveforms(Path(folder) / "convert.dat")
     _, done, rows = convert_post.decode(waves, vdd)
     if len(rows) != per_chunk:
         raise sr.RunError(f"chunk {number}: {len(rows)} conversions decoded, {per_chunk} expected")
-    instants = np.array(sampling_instants(waves, vdd, done))
+    instants = np.array(convert_post.sampling_instants(waves, vdd, done))
     record_times = number * per_chunk / RATE + instants - FIRST_SAMPLE
     read = np.array([vin for vin, _, _ in rows])
     expected = sine.value(record_times)

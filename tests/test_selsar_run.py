@@ -95,6 +95,16 @@ def test_run_file_carries_corner_circuit_trim_and_inputs():
             sr.run_file(HEADER, "/run/cells.spice", bad)
 
 
+def test_run_file_takes_a_source_of_its_own_for_vin():
+    line = "vin_src vin_src 0 sin(0.45 0.2 96875 0 0 90)"
+    text = sr.run_file(HEADER, "/run/cells.spice", 16, source=(16, line))
+    assert ".param conversions=16" in text and "sar_cosim.so" in text
+    assert text.splitlines()[-2:] == [line, ".param trim=16"]
+    assert "pwl(" not in text
+    with pytest.raises(sr.RunError):
+        sr.run_file(HEADER, "/run/cells.spice", 16, [0.3], source=(16, line))
+
+
 def test_header_vdd_reads_the_corner_supply():
     assert sr.header_vdd(HEADER) == pytest.approx(1.08)
     with pytest.raises(sr.RunError):

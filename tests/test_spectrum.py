@@ -52,14 +52,14 @@ def edges_wave(falls, rises_done, vdd=1.2):
 
 def test_the_sampling_instant_is_the_last_opening_before_done():
     waves, done = edges_wave([1.0e-6, 6.0e-6, 11.0e-6], [5.5e-6, 10.5e-6, 15.5e-6])
-    instants = spectrum.sampling_instants(waves, 1.2, done)
+    instants = convert_post.sampling_instants(waves, 1.2, done)
     assert instants == pytest.approx([1.0e-6, 6.0e-6, 11.0e-6], abs=5e-9)
 
 
 def test_done_with_no_opening_before_it_fails():
     waves, done = edges_wave([6.0e-6], [5.5e-6])
     with pytest.raises(convert_post.WaveformError):
-        spectrum.sampling_instants(waves, 1.2, done)
+        convert_post.sampling_instants(waves, 1.2, done)
 
 
 # record of a run, written for the tests
