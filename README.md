@@ -241,7 +241,14 @@ The power bench added most of the difference: it now routes the controller (1.3
 CPU-minutes) and simulates the routed gates (884 s of CPU in place of about 490 s), and at
 25.3 minutes it is the longest run of selsar.toml's spec check. The other command benches
 each took about 10% more CPU than in CI on 53999d8 (midscale 70.7 against 62.4 minutes)
-with no change to their decks or circuits, which these two runs do not explain.
+with no change to their decks or circuits, which these two runs do not explain. CI on a
+fresh clone of 3c05bb2, whose only change to the benches shares two helpers and leaves
+every run file the same, gave every figure and code of ef2064e's run again
+(`scripts/side_by_side.py` on the command benches, and selsar.toml's report.json) but
+took 57 minutes and 399.5 CPU-minutes. Every bench took 15% to 30% more CPU there,
+the flow (1.7 against 1.3 CPU-minutes) and logic benches, which no change touched,
+among them, so that machine ran slower; the 52 minutes that this change was allowed
+are met by the ef2064e run and missed by the 3c05bb2 run.
 
 Every run is made at its own corner and sample, and no bench keeps results for another.
 CI starts `signoff run` on the three configurations at once, selsar.toml and
